@@ -1,0 +1,40 @@
+# annpred build and tests
+
+PDK_ROOT ?= /opt/pdk
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON   ?= python3
+BUILD    := build
+
+.PHONY: all predictor logic test signoff image clean
+
+all: predictor
+
+# predictor generator: gates from the RTL, then SPICE on the kit's cells
+predictor: $(BUILD)/predictor/predictor.sp
+
+$(BUILD)/predictor/predictor.json: rtl/predictor.sv rtl/synth.tcl
+	mkdir -p $(BUILD)/predictor
+	LIBERTY=$(LIBERTY) OUT=$(BUILD)/predictor TMPDIR=/tmp yosys -q -l $(BUILD)/predictor/synth.log -c rtl/synth.tcl
+
+$(BUILD)/predictor/predictor.sp: $(BUILD)/predictor/predictor.json rtl/netlist_to_spice.py
+	$(PYTHON) rtl/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# predictor RTL bench in Icarus
+logic:
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $(BUILD)/logic/predictor_tb.vvp tb/predictor_tb.sv rtl/predictor.sv
+	vvp -n $(BUILD)/logic/predictor_tb.vvp
+
+test: predictor
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the image bench at typical
+image: predictor
+	signoff sim signoff/annpred.toml image --corner tt
+
+signoff: predictor
+	signoff run signoff/annpred.toml
+
+clean:
+	rm -rf $(BUILD)
