@@ -6,12 +6,16 @@ LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all predictor logic test signoff image clean
+.PHONY: all setup predictor logic test signoff image clean
 
 all: predictor
 
+# Python packages of the tests
+setup:
+	$(PYTHON) -m pip install --quiet pytest
+
 # predictor generator: gates from the RTL, then SPICE on the kit's cells
-predictor: $(BUILD)/predictor/predictor.sp
+predictor: $(BUILD)/predictor/predictor.sp $(BUILD)/logic/predictor_cosim.vvp
 
 $(BUILD)/predictor/predictor.json: rtl/predictor.sv rtl/synth.tcl
 	mkdir -p $(BUILD)/predictor
@@ -19,6 +23,11 @@ $(BUILD)/predictor/predictor.json: rtl/predictor.sv rtl/synth.tcl
 
 $(BUILD)/predictor/predictor.sp: $(BUILD)/predictor/predictor.json rtl/netlist_to_spice.py
 	$(PYTHON) rtl/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# the RTL for d_cosim in the image bench
+$(BUILD)/logic/predictor_cosim.vvp: tb/predictor_cosim.sv rtl/predictor.sv
+	mkdir -p $(BUILD)/logic
+	iverilog -g2012 -o $@ $^
 
 # predictor RTL bench in Icarus
 logic:
@@ -28,6 +37,7 @@ logic:
 
 test: predictor
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s logic
 
 # the main job: the image bench at typical
 image: predictor

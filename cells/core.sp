@@ -1,6 +1,5 @@
 * annpred_core: the 16 x 16 macro without its predictor
 * The array's cell supply VDDC is a pin of its own, so that the leakage bench can take the array's current alone.
-.include bitcell.sp
 .include array.sp
 .include wires.sp
 .include decoder.sp

@@ -33,18 +33,28 @@ module predictor (
   assign n_now = first ? n_pin : n_held;
 
   // sum and count
+  // The upper sum bits and the upper count bits take a clock only on a carry into them, and start, only at a window
+  // start, so that a read clocks 12 of the 32 flip-flops on most reads.
   logic [12:0] base;
   logic [8:0]  pixels;
-  logic [12:0] sum_next;
+  logic [9:0]  low_next;
+  logic [3:0]  high_next;
   logic [4:0]  count_next;
   assign base       = first ? (13'd1 << n_now) : sum;
   assign pixels     = read_flag ? ({1'b0, dout[7:0]} + {1'b0, dout[15:8]}) : 9'd0;
-  assign sum_next   = base + {4'd0, pixels};
+  assign low_next   = {1'b0, base[8:0]} + {1'b0, pixels};
+  assign high_next  = base[12:9] + {3'd0, low_next[9]};
   assign count_next = (first ? 5'd0 : count) + {4'd0, read_flag};
 
+  logic carry_sum, carry_count;
+  assign carry_sum   = first | low_next[9];
+  assign carry_count = first | (read_flag & count[0]);
+
   // clock gates
-  logic clk_window, clk_start, clk_pred;
+  logic clk_window, clk_high, clk_count, clk_start, clk_pred;
   clock_gate window_gate (.clk(clk),  .enable(read_flag | first), .gated(clk_window));
+  clock_gate high_gate   (.clk(clk),  .enable(carry_sum),         .gated(clk_high));
+  clock_gate count_gate  (.clk(clk),  .enable(carry_count),       .gated(clk_count));
   clock_gate start_gate  (.clk(clk),  .enable(first),             .gated(clk_start));
   clock_gate pred_gate   (.clk(~clk), .enable(done),              .gated(clk_pred));
 
@@ -55,20 +65,31 @@ module predictor (
 
   always_ff @(posedge clk_window or negedge rst_n)
     if (!rst_n) begin
-      start <= 1'b1;
-      done  <= 1'b0;
-      count <= 5'd0;
-      sum   <= 13'd0;
+      done     <= 1'b0;
+      count[0] <= 1'b0;
+      sum[8:0] <= 9'd0;
     end else begin
-      start <= 1'b0;
-      done  <= read_flag && (count_next == (5'd1 << n_now));
-      count <= count_next;
-      sum   <= sum_next;
+      done     <= read_flag && (count_next == (5'd1 << n_now));
+      count[0] <= count_next[0];
+      sum[8:0] <= low_next[8:0];
     end
 
+  always_ff @(posedge clk_high or negedge rst_n)
+    if (!rst_n) sum[12:9] <= 4'd0;
+    else        sum[12:9] <= high_next;
+
+  always_ff @(posedge clk_count or negedge rst_n)
+    if (!rst_n) count[4:1] <= 4'd0;
+    else        count[4:1] <= count_next[4:1];
+
   always_ff @(posedge clk_start or negedge rst_n)
-    if (!rst_n) n_held <= 3'd0;
-    else        n_held <= n_pin;
+    if (!rst_n) begin
+      start  <= 1'b1;
+      n_held <= 3'd0;
+    end else begin
+      start  <= 1'b0;
+      n_held <= n_pin;
+    end
 
   // PRED, on the falling edge after the window's last add
   always_ff @(posedge clk_pred or negedge rst_n)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Type out a case file as the input sources of a bench: one PWL source a macro input, behind an sg13g2_buf_2.
 
-usage: stimulus.py CASE OUT.inc [--pins core|macro]
+usage: stimulus.py CASE OUT.inc [--pins core|macro] [--array INSTANCE]
        stimulus.py --loads OUT.inc [--pins core|macro]
 
 The times are expressions of the deck's parameters tclk (period), thold (input hold after the rising edge) and
@@ -43,8 +43,12 @@ def levels(case, pins):
     return table
 
 
-def pwl(values):
+def pwl(values, falls_after_start=False):
+    """A PWL of the levels, changing at each cycle's input time. An input low from the first cycle on can start
+    high and fall a tenth of a cycle in, so that logic simulated through d_cosim sees an edge."""
     points = [f"0 {{{values[0]}*vdd}}"]
+    if falls_after_start and values[0] == 0:
+        points = ["0 {vdd}", "{0.1*tclk} {vdd}", "{0.1*tclk+tedge} 0"]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
             change = f"{index - 0.5}*tclk+thold"
@@ -53,11 +57,28 @@ def pwl(values):
     return " ".join(points)
 
 
-def write(case, pins, source_name):
+def preload(case, array):
+    """Initial conditions on every cell of the array instance: the preloaded rows' content, and 0 in the others,
+    so that no cell starts balanced between its states."""
+    lines = []
+    for row in range(16):
+        word = case.preload.get(row, 0)
+        for column in range(16):
+            bit = word >> column & 1
+            cell = f"{array}.xcell_{row}_{column}"
+            lines.append(f".ic v({cell}.q)={{{bit}*vdd}} v({cell}.qb)={{{1 - bit}*vdd}}")
+    return lines
+
+
+def write(case, pins, source_name, array=None):
     lines = [f"* Input sources of {source_name}: typed out by tb/stimulus.py; do not edit"]
     for name, values in levels(case, pins).items():
-        lines.append(f"vstim_{name.lower()} stim_{name.lower()} 0 pwl({pwl(values)})")
+        lines.append(f"vstim_{name.lower()} stim_{name.lower()} 0 pwl({pwl(values, name == 'RST_N')})")
         lines.append(f"xbuf_{name.lower()} {name} stim_{name.lower()} vbench 0 sg13g2_buf_2")
+    if case.preload and not array:
+        raise SystemExit(f"{source_name} preloads rows: give the array instance with --array")
+    if array:
+        lines += preload(case, array)
     lines.append(f".param cycles={len(case.cycles)}")
     return "\n".join(lines) + "\n"
 
@@ -78,6 +99,8 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--pins", choices=("core", "macro"), default="macro")
     parser.add_argument("--loads", action="store_true", help="write the output loads instead")
+    parser.add_argument("--array", help="the array instance whose cells preload sets, as xdut.xarray")
+    parser.add_argument("--ic-only", action="store_true", help="write only the initial conditions of --array")
     args = parser.parse_args(argv)
     if args.loads:
         with open(args.out, "w") as out:
@@ -87,8 +110,15 @@ def main(argv=None):
         parser.error("a case file is needed")
     case = cases.load(args.case)
     cases.reference(case)
+    if args.ic_only:
+        if not args.array:
+            parser.error("--ic-only needs --array")
+        with open(args.out, "w") as out:
+            out.write(f"* Initial cell states of {os.path.basename(args.case)} on {args.array}: typed out by tb/stimulus.py; do not edit\n")
+            out.write("\n".join(preload(case, args.array)) + "\n")
+        return
     with open(args.out, "w") as out:
-        out.write(write(case, args.pins, os.path.basename(args.case)))
+        out.write(write(case, args.pins, os.path.basename(args.case), args.array))
 
 
 if __name__ == "__main__":

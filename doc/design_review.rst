@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again when a second set of cases came in. Each row gives
+the failing case in short, its severity, what the design does about it, and the test or run that covers it with
+its latest result. The results name the run that made them (see the README's table of runs); all of them come
+from schematics with estimated wire loads, since nothing is drawn yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test and latest result
+   * - R1
+     - Power at 1.2 V, 100 MHz, 50% correct prediction: the predictor's flip-flops, adder and clock tree alone
+       take most of the 150 uW.
+     - serious
+     - Sum starting at 2^N (no rounding adder), clock gates on the sum and count (read flag), PRED (window end)
+       and NSEL (window start), read enable on the predecoders only, self-timed RWL.
+     - The power bench prints power_uw, core_uw and predictor_uw apart at N = 4 with a fixed 50% stream; the
+       predictor_power bench measures the gate netlist alone. Result: see the README's table; the row is pending
+       while missed.
+   * - R2
+     - A transparent output latch shows pred first and the stored bit later, so DOUT glitches and a first-crossing
+       access time reads far too short.
+     - serious
+     - The replica column's strobe opens the output latch once, after the slowest column has tripped.
+     - access measures the last DOUT crossing after a previous DOUT equal to the pred word and to its complement
+       (moved_bits counts bits that move when they must hold); image and power count every read with more than
+       one DOUT transition as an error.
+   * - R3
+     - The write driver let go at the falling edge while the far WWL was still high, so the cell saw a read
+       disturb on new data.
+     - serious
+     - Inputs latched at the rising edge; the write driver has its own enable, held until a replica of the write
+       wordline path shows the wordline low.
+     - column_mc writes both values into the far cell through the real control and decoder and judges the stored
+       nodes at the next rising edge, 200 samples at ss and ff; the image bench holds inputs only for the stated
+       hold time.
+   * - R4
+     - The adder had half a cycle after a slow DOUT, and a wrong predictor passes every read-back row.
+     - serious
+     - DOUT is added on the rising edge after the read; the flow's input delay on DOUT is the measured access.
+     - image and power compare PRED before every rising edge with the window average computed from the data;
+       the logic bench does the same on the RTL for N = 0 to 7 (failures = 0, logic run).
+   * - R5
+     - A new PRED reaching the pred lines while a read wordline is high discharges a correct column.
+     - minor
+     - PRED loads on the falling edge after the window ends, when the self-timed RWL has ended.
+     - The image bench's N = 0 pass prints pred_margin_ns, the least time from a read wordline falling to a pred
+       line moving, which must be positive at every corner.
+   * - R6
+     - Leakage taken from the macro's VDD counts the periphery.
+     - minor
+     - The array's cell supply is a pin of its own; the array is measured alone with its lines held at the
+       precharged and idle levels.
+     - leakage prints the array per bit (the row) and the whole core, in both data states.
+   * - R7
+     - The transistor-level benches overrun CI's time.
+     - serious for CI
+     - column_mc is a one-column slice of at most 6 cycles; the image bench runs the predictor's RTL through
+       d_cosim, because the gate-level predictor took far longer than its budget; power keeps the gate netlist.
+     - The README lists the measured CPU time of each bench.
+   * - R8
+     - The fixed part of a read may reach 0.4 pJ, which puts the energy ratio near its limit.
+     - minor
+     - Fixed part budgeted at 0.20 pJ.
+     - energy prints fixed_pj and per_column_fj beside the ratio.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and latest result
+   * - 1
+     - The input latches reopen at the falling edge while WWL is still high, so the next cycle's DIN (or address)
+       lands in the row being written.
+     - serious
+     - The input latches stay closed after the falling edge until the write wordline replica shows WWL low and
+       the write driver has let go; the write driver has its own enable (WD_EN) apart from the decoder's WR_EN.
+     - The image bench changes every input exactly the stated hold time after each rising edge, and each write is
+       followed by a write of another row with other data.
+   * - 2
+     - A replica column outside the drawn array keeps its estimated load while the real bitlines grow.
+     - serious
+     - The replica column is the 17th column of the array block itself, at the far end of the wordlines, so it
+       will be drawn and extracted with the array.
+     - Not built yet: the array is not drawn (pending).
+   * - 3
+     - A wrong or dead predictor passes every transistor-level row, since DOUT = pred XOR miss holds for any PRED.
+     - serious
+     - PRED is checked against the window average in image and power; the image reads run at N = 1 and N = 0,
+       so PRED moves during the run.
+     - image and power count pred_errors. The image bench runs the predictor's RTL through d_cosim; the gate
+       netlist runs in the power bench at tt and in predictor_power alone. A gate-level run at ss and 0.9 V is
+       not built yet (pending).
+   * - 4
+     - The adder does not have a whole cycle; a flow constrained with DOUT at the clock edge reports false slack.
+     - serious
+     - The adder has the period minus the access time; the flow must give DOUT an input delay equal to the worst
+       measured clock-to-DOUT time at each corner.
+     - Not built yet: the flow is pending.
+   * - 5
+     - Power is judged only at N = 4; at N = 0 the PRED and NSEL registers are clocked every read.
+     - serious
+     - The PRED register is clocked only at a window end and NSEL only at a window start.
+     - Not built yet: a power run at N = 0 is pending.

@@ -1,0 +1,61 @@
+* energy: read energy at 100% and at 0% correct prediction, 0.9 V
+* The core alone, with PRED held at 0x5A by the bench through sg13g2_buf_2 and every input through sg13g2_buf_2
+* from a bench supply. Rows 0 to 3 hold the pred word and rows 4 to 7 its complement. The energy is the charge
+* that the core's own supplies (periphery and cell array) deliver over three reads of each kind, with the recharge
+* of each read's bitlines in the low phase after it.
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.include ../cells/core.sp
+
+.param tclk='vdd < 1.08 ? 20n : 10n'
+.param thold=0.5n
+.param tedge=50p
+
+* supplies
+vcore vdd 0 {vdd}
+vcell vddc 0 {vdd}
+vbench vbench 0 {vdd}
+
+* inputs
+.include energy_stimulus.inc
+vstim_clk stim_clk 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
+xbuf_clk CLK stim_clk vbench 0 sg13g2_buf_2
+vstim_p_high stim_p_high 0 {vdd}
+vstim_p_low stim_p_low 0 0
+xbuf_p0 P0 stim_p_low vbench 0 sg13g2_buf_2
+xbuf_p1 P1 stim_p_high vbench 0 sg13g2_buf_2
+xbuf_p2 P2 stim_p_low vbench 0 sg13g2_buf_2
+xbuf_p3 P3 stim_p_high vbench 0 sg13g2_buf_2
+xbuf_p4 P4 stim_p_high vbench 0 sg13g2_buf_2
+xbuf_p5 P5 stim_p_low vbench 0 sg13g2_buf_2
+xbuf_p6 P6 stim_p_high vbench 0 sg13g2_buf_2
+xbuf_p7 P7 stim_p_low vbench 0 sg13g2_buf_2
+
+xdut CLK RE WE A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ P0 P1 P2 P3 P4 P5 P6 P7
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ vdd vddc 0 annpred_core
+
+* output loads
+.include core_loads.inc
+
+.tran 0.1n {(cycles+0.3)*tclk}
+
+* charge over reads 1 to 3 (100%) and 5 to 7 (0%)
+.meas tran q_core_100 integ i(vcore) from={2*tclk} to={5*tclk}
+.meas tran q_cell_100 integ i(vcell) from={2*tclk} to={5*tclk}
+.meas tran q_core_0 integ i(vcore) from={6*tclk} to={9*tclk}
+.meas tran q_cell_0 integ i(vcell) from={6*tclk} to={9*tclk}
+
+* read data
+.meas tran dout_100 find v(dout1) at={4.4*tclk}
+.meas tran dout_0 find v(dout1) at={8.4*tclk}
+
+.meas tran energy_100_pj param='-(q_core_100 + q_cell_100) * vdd / 3 * 1e12'
+.meas tran energy_0_pj param='-(q_core_0 + q_cell_0) * vdd / 3 * 1e12'
+.meas tran ratio param='energy_100_pj / energy_0_pj'
+.meas tran fixed_pj param='energy_100_pj'
+.meas tran per_column_fj param='(energy_0_pj - energy_100_pj) / 16 * 1e3'
+.meas tran read_errors param='(dout_100 < vdd/2 ? 1 : 0) + (dout_0 > vdd/2 ? 1 : 0)'
+.end

@@ -1,0 +1,15 @@
+* ideal latch, equal inverters: both lobes 375 mV
+.param vdd=1
+
+* gain 4 about 0.5 V, so each lobe is vdd/2 * (1 - 1/4)
+.subckt latch
+bfeed_q drive_q 0 V = max(0, min(1, 4*(0.625 - v(qb))))
+rout_q drive_q q 10k
+bfeed_qb drive_qb 0 V = max(0, min(1, 4*(0.625 - v(q))))
+rout_qb drive_qb qb 10k
+.ends latch
+
+xcell latch
+xsnm xcell.q xcell.qb snm_probe
+.include ../../../tb/snm_measure.inc
+.end

@@ -1,0 +1,14 @@
+* probe on a misspelled storage node
+.param vdd=1
+
+.subckt latch
+bfeed_q drive_q 0 V = max(0, min(1, 4*(0.625 - v(qb))))
+rout_q drive_q q 10k
+bfeed_qb drive_qb 0 V = max(0, min(1, 4*(0.625 - v(q))))
+rout_qb drive_qb qb 10k
+.ends latch
+
+xcell latch
+xsnm xcell.q xcell.qbar snm_probe
+.include ../../../tb/snm_measure.inc
+.end
