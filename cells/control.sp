@@ -43,7 +43,7 @@ XMp3 Y C VDD VDD sg13_lv_pmos w=0.25u l=0.13u
 XMp1 Y A n1 VDD sg13_lv_pmos w=0.4u l=0.13u
 XMp2 n1 B n2 VDD sg13_lv_pmos w=0.4u l=0.13u
 XMp3 n2 C VDD VDD sg13_lv_pmos w=0.4u l=0.13u
-XMn1 Y A VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XMn1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMn2 Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XMn3 Y C VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends control_nor3
@@ -81,22 +81,22 @@ XMp5 Q QB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * write wordline replica: the decoder's predecoder, row gate and driver
 .subckt control_wwl_replica WR_EN WWLR VDD VSS
 * predecoder
-XMn1 pre WR_EN n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMn2 n1 VDD n2 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMn3 n2 VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMp1 pre WR_EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMp2 pre VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMp3 pre VDD VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMn1 pre WR_EN n1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMn2 n1 VDD n2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMn3 n2 VDD VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMp1 pre WR_EN VDD VDD sg13_lv_pmos w=0.25u l=0.13u
+XMp2 pre VDD VDD VDD sg13_lv_pmos w=0.25u l=0.13u
+XMp3 pre VDD VDD VDD sg13_lv_pmos w=0.25u l=0.13u
 * row gate
-XMp4 sel pre n3 VDD sg13_lv_pmos w=0.6u l=0.13u
-XMp5 n3 VSS VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMp4 sel pre n3 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMp5 n3 VSS VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMn4 sel pre VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMn5 sel VSS VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 * driver
-XMn6 n4 sel VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMp6 n4 sel VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMn7 WWLR n4 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMp7 WWLR n4 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XMn6 n4 sel VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+XMp6 n4 sel VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMn7 WWLR n4 VSS VSS sg13_lv_nmos w=0.7u l=0.13u
+XMp7 WWLR n4 VDD VDD sg13_lv_pmos w=1.4u l=0.13u
 .ends control_wwl_replica
 
 * load of one write wordline: 34 access gates and the wire
@@ -147,13 +147,12 @@ XMwp VDD WWLR VDD VDD sg13_lv_pmos w=1.0u l=0.35u
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RD_EN WR_EN WD_EN PCHG_N LAT_EN LAT_ENB VDD VSS
 
-* clock buffers
-xck1 CLK clkb VDD VSS control_inv
-xck2 clkb ck VDD VSS control_inv2
+* CLK goes straight to the first gate of each path, five gate inputs in all,
+* so that the latches close within the 0.5 ns hold time at 0.9 V.
 
 * latch window: closed from the rising edge until the read and the write release are over
-xopen ck RD_EN wd_late open VDD VSS control_nor3
-xopenb open openb VDD VSS control_inv
+xopen CLK RD_EN wd_late open VDD VSS control_nor3
+xopenb open openb VDD VSS control_inv2
 * The data latches only open for a write, so that a read never toggles them.
 xdgate open WE dgateb VDD VSS control_nand2
 xdgatei dgateb dgate VDD VSS control_inv2
@@ -187,13 +186,13 @@ xld15 DIN15 dgate dgateb DL15 dl15b VDD VSS control_latch
 * read enable: write wins, ended by the strobe
 xread re_q we_qb readb VDD VSS control_nand2
 xreadi readb read VDD VSS control_inv
-xrd ck read sdb rdb VDD VSS control_nand3
+xrd CLK read sdb rdb VDD VSS control_nand3
 * 4 predecoder gates and the wire
 XMrdn RD_EN rdb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMrdp RD_EN rdb VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 
 * write enable
-xwr ck we_q wrb VDD VSS control_nand2
+xwr CLK we_q wrb VDD VSS control_nand2
 * 4 predecoder gates, the replica and the wire
 XMwrn WR_EN wrb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMwrp WR_EN wrb VDD VDD sg13_lv_pmos w=1.0u l=0.13u
@@ -203,18 +202,19 @@ xwwl WR_EN wwlr VDD VSS control_wwl_replica
 xwwlload wwlr VDD VSS control_wwl_load
 xwwldet wwlr wwl_low VDD VSS control_lowtrip
 xwdpre wrb wwl_low wd_pre VDD VSS control_nand2
-xwdbuf wd_pre wd_preb VDD VSS control_inv2
-* 16 write drivers, about 90 fF
-XMwdn WD_EN wd_preb VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-XMwdp WD_EN wd_preb VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMwdbn wd_preb wd_pre VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMwdbp wd_preb wd_pre VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* 16 write drivers, about 90 fF; up before the wordline
+XMwdn WD_EN wd_preb VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+XMwdp WD_EN wd_preb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 * driver release margin
 xwdl1 WD_EN wd_late_b VDD VSS control_inv
 xwdl2 wd_late_b wd_late VDD VSS control_inv
 
 * precharge: off from the rising edge of a read until RD_EN has ended and the output latches are closed
-xpchg ck read RD_EN LAT_EN pchg VDD VSS control_aoi211
+xpchg CLK read RD_EN LAT_EN pchg VDD VSS control_aoi211
 * 33 precharge gates, about 30 fF
-XMpcn PCHG_N pchg VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMpcn PCHG_N pchg VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMpcp PCHG_N pchg VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * replica column precharge, as in a real column
 XMrpc RBLR PCHG_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u
@@ -229,12 +229,13 @@ xsd3 sd sdb VDD VSS control_inv
 * The sense outputs hold still until the precharge, so the latches need no
 * short window of their own, and a delay chain for one would cost more charge
 * than the rest of the strobe path.
-xlat sd ck lat_b VDD VSS control_nand2
-xlati lat_b lat VDD VSS control_inv2
+xlat sd CLK lat_b VDD VSS control_nand2
+xlati lat_b lat VDD VSS control_inv
 * 16 output latches and the wire, about 20 fF
-XMlen LAT_EN lat_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMlep LAT_EN lat_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+* Only the opening edges are timed, so the closing devices are small.
+XMlen LAT_EN lat_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XMlep LAT_EN lat_b VDD VDD sg13_lv_pmos w=0.9u l=0.13u
 * 16 output latches and the wire, about 30 fF
-XMlbn LAT_ENB lat VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMlbp LAT_ENB lat VDD VDD sg13_lv_pmos w=1.4u l=0.13u
+XMlbn LAT_ENB lat VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMlbp LAT_ENB lat VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 .ends control

@@ -8,12 +8,12 @@ XMp Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * 2-bit predecoder with enable, active low
 * The enable is on the top NMOS because it arrives last.
 .subckt decoder_nand3 A B EN Y VDD VSS
-XMn1 Y EN n1 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMn2 n1 B n2 VSS sg13_lv_nmos w=0.6u l=0.13u
-XMn3 n2 A VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XMp1 Y EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMp2 Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XMp3 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMn1 Y EN n1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMn2 n1 B n2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMn3 n2 A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMp1 Y EN VDD VDD sg13_lv_pmos w=0.25u l=0.13u
+XMp2 Y B VDD VDD sg13_lv_pmos w=0.25u l=0.13u
+XMp3 Y A VDD VDD sg13_lv_pmos w=0.25u l=0.13u
 .ends decoder_nand3
 
 * 2-bit predecoder without enable, active low
@@ -28,20 +28,20 @@ XMp2 Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 * The enabled predecode (A) sits next to the output, so the inner node is
 * already charged by the address predecode when the enable arrives.
 .subckt decoder_nor2 A B Y VDD VSS
-XMp1 Y A n1 VDD sg13_lv_pmos w=0.6u l=0.13u
-XMp2 n1 B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMp1 Y A n1 VDD sg13_lv_pmos w=0.5u l=0.13u
+XMp2 n1 B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMn1 Y A VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMn2 Y B VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 .ends decoder_nor2
 
 * wordline driver
 .subckt decoder_driver A WL VDD VSS
-* stage 1: fanout 3 from the row gate
-XMn1 n1 A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMp1 n1 A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* stage 1: fanout 4 from the row gate
+XMn1 n1 A VSS VSS sg13_lv_nmos w=0.25u l=0.13u
+XMp1 n1 A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * stage 2: 17 cells and the wire, about 35 fF
-XMn2 WL n1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-XMp2 WL n1 VDD VDD sg13_lv_pmos w=1.6u l=0.13u
+XMn2 WL n1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u
+XMp2 WL n1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u
 .ends decoder_driver
 
 .subckt decoder AL0 AL1 AL2 AL3 RD_EN WR_EN

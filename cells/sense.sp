@@ -34,11 +34,11 @@ XMinn1 inn data VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMinp1
 
 * storage loop, feedback closed while LAT_EN is low
 XMkeepn latch latchb VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ keeper: minimum
-XMkeepp latch latchb VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ keeper
-XMfbp1 fbp latch VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ keeper
-XMfbp2 latchb LAT_EN fbp VDD sg13_lv_pmos w=0.2u l=0.13u $ keeper
-XMfbn2 latchb LAT_ENB fbn VSS sg13_lv_nmos w=0.15u l=0.13u $ keeper
-XMfbn1 fbn latch VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ keeper
+XMkeepp latch latchb VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ as XMkeepn
+XMfbp1 fbp latch VDD VDD sg13_lv_pmos w=0.2u l=0.13u $ as XMkeepn
+XMfbp2 latchb LAT_EN fbp VDD sg13_lv_pmos w=0.2u l=0.13u $ as XMkeepn
+XMfbn2 latchb LAT_ENB fbn VSS sg13_lv_nmos w=0.15u l=0.13u $ as XMkeepn
+XMfbn1 fbn latch VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as XMkeepn
 
 * output driver
 XMoutn DOUT latchb VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ 12 fF: inverter, 5 fF, two predictor inputs

@@ -57,8 +57,8 @@ def pwl(values, falls_after_start=False):
     return " ".join(points)
 
 
-def preload(case, array):
-    """Initial conditions on every cell of the array instance: the preloaded rows' content, and 0 in the others,
+def preload(case, array, card=".nodeset"):
+    """Operating-point guesses (.nodeset) on every cell of the array instance: the preloaded rows' content, and 0 in the others,
     so that no cell starts balanced between its states."""
     lines = []
     for row in range(16):
@@ -66,7 +66,7 @@ def preload(case, array):
         for column in range(16):
             bit = word >> column & 1
             cell = f"{array}.xcell_{row}_{column}"
-            lines.append(f".ic v({cell}.q)={{{bit}*vdd}} v({cell}.qb)={{{1 - bit}*vdd}}")
+            lines.append(f"{card} v({cell}.q)={{{bit}*vdd}} v({cell}.qb)={{{1 - bit}*vdd}}")
     return lines
 
 
@@ -100,7 +100,8 @@ def main(argv=None):
     parser.add_argument("--pins", choices=("core", "macro"), default="macro")
     parser.add_argument("--loads", action="store_true", help="write the output loads instead")
     parser.add_argument("--array", help="the array instance whose cells preload sets, as xdut.xarray")
-    parser.add_argument("--ic-only", action="store_true", help="write only the initial conditions of --array")
+    parser.add_argument("--ic-only", action="store_true", help="write only the initial cell states of --array")
+    parser.add_argument("--card", choices=(".nodeset", ".ic"), default=".nodeset", help="how the cell states are set")
     args = parser.parse_args(argv)
     if args.loads:
         with open(args.out, "w") as out:
@@ -115,7 +116,7 @@ def main(argv=None):
             parser.error("--ic-only needs --array")
         with open(args.out, "w") as out:
             out.write(f"* Initial cell states of {os.path.basename(args.case)} on {args.array}: typed out by tb/stimulus.py; do not edit\n")
-            out.write("\n".join(preload(case, args.array)) + "\n")
+            out.write("\n".join(preload(case, args.array, args.card)) + "\n")
         return
     with open(args.out, "w") as out:
         out.write(write(case, args.pins, os.path.basename(args.case), args.array))
