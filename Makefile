@@ -6,7 +6,7 @@ LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON   ?= python3
 BUILD    := build
 
-.PHONY: all setup predictor logic test signoff image clean
+.PHONY: all setup predictor logic stimulus test signoff image clean
 
 all: predictor
 
@@ -28,6 +28,22 @@ $(BUILD)/predictor/predictor.sp: $(BUILD)/predictor/predictor.json rtl/netlist_t
 $(BUILD)/logic/predictor_cosim.vvp: tb/predictor_cosim.sv rtl/predictor.sv
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $@ $^
+
+# the benches' generated includes, typed out from the case files by tb/stimulus.py (committed beside it)
+STIM_DIR ?= tb
+STIM     := $(PYTHON) tb/stimulus.py
+stimulus:
+	$(STIM) tests/cases/image.case $(STIM_DIR)/image_stimulus.inc --pins macro --reset-edge --array xcore.xarray
+	$(STIM) tests/cases/power.case $(STIM_DIR)/power_stimulus.inc --pins macro --array xdut.xcore.xarray
+	$(STIM) tests/cases/access.case $(STIM_DIR)/access_stimulus.inc --pins core --array xdut.xarray
+	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy_stimulus.inc --pins core --array xdut.xarray
+	$(STIM) tests/cases/power.case $(STIM_DIR)/predictor_power_stimulus.inc --pins predictor
+	$(STIM) tests/cases/image.case $(STIM_DIR)/predictor_gates_stimulus.inc --pins predictor
+	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_array0.inc --ic-only --array xarray0
+	$(STIM) tests/cases/leakage_ones.case $(STIM_DIR)/leakage_array1.inc --ic-only --array xarray1
+	$(STIM) --loads $(STIM_DIR)/output_loads.inc --pins macro
+	$(STIM) --loads $(STIM_DIR)/core_loads.inc --pins core
+	$(STIM) --loads $(STIM_DIR)/predictor_loads.inc --pins predictor
 
 # predictor RTL bench in Icarus
 logic:

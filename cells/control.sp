@@ -60,6 +60,20 @@ XMp3 n3 C n2 VDD sg13_lv_pmos w=0.45u l=0.13u
 XMp4 Y D n3 VDD sg13_lv_pmos w=0.45u l=0.13u
 .ends control_aoi211
 
+* data latch gate: G = not (CLK or X), high in the low phase of a write once X is low
+.subckt control_dgate CLK X G VDD VSS
+XMn1 G CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ the closing edge: 16 latches and the wire, about 20 fF
+XMn2 G X VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ X moves only in the low phase
+XMp1 G X n1 VDD sg13_lv_pmos w=1.2u l=0.13u $ opening edge, in the low phase: no hurry
+XMp2 n1 CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ as XMp1
+.ends control_dgate
+
+* data latch gate complement: the PMOS pass devices and the feedback, close right after G
+.subckt control_dgateb A Y VDD VSS
+XMn Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ opening edge only
+XMp Y A VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ the closing edge: about 20 fF, right after G
+.ends control_dgateb
+
 * transparent while G is high
 .subckt control_latch D G GB Q QB VDD VSS
 * input gate
@@ -147,15 +161,20 @@ XMwp VDD WWLR VDD VDD sg13_lv_pmos w=1.0u l=0.35u
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + RD_EN WR_EN WD_EN PCHG_N LAT_EN LAT_ENB VDD VSS
 
-* CLK goes straight to the first gate of each path, five gate inputs in all,
+* CLK goes straight to the first gate of each path, six gate inputs in all,
 * so that the latches close within the 0.5 ns hold time at 0.9 V.
 
 * latch window: closed from the rising edge until the read and the write release are over
 xopen CLK RD_EN wd_late open VDD VSS control_nor3
 xopenb open openb VDD VSS control_inv2
-* The data latches only open for a write, so that a read never toggles them.
-xdgate open WE dgateb VDD VSS control_nand2
-xdgatei dgateb dgate VDD VSS control_inv2
+* The data latches only open for a write, so that a read never toggles them. Their gate is one gate from CLK:
+* a data latch whose input falls after the edge is held by its NMOS pass device until that gate is low, and
+* three gates (latch window, NAND with WE, inverter) took longer than the 0.5 ns hold time at ss 0.9 V
+* (doc/failures/control-data-latch-hold.rst).
+xidle RD_EN wd_late idle VDD VSS control_nor2
+xdwait idle WE dwait VDD VSS control_nand2
+xdgate CLK dwait dgate VDD VSS control_dgate
+xdgatei dgate dgateb VDD VSS control_dgateb
 
 * address and command latches
 xla0 A0 open openb AL0 al0b VDD VSS control_latch
@@ -216,14 +235,19 @@ xpchg CLK read RD_EN LAT_EN pchg VDD VSS control_aoi211
 * 33 precharge gates, about 30 fF
 XMpcn PCHG_N pchg VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMpcp PCHG_N pchg VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-* replica column precharge, as in a real column
-XMrpc RBLR PCHG_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+* replica column precharge, as in a real column (cells/precharge.sp), so that its drain adds the same load
+XMrpc RBLR PCHG_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * replica column detector and strobe delay
+* The replica cell is as strong as a real one, so the margin over slow columns under mismatch is this delay,
+* four inverters after the detector: a nominal column at ss is 250 mV past its trip when the latch opens
+* (column_mc, ss, nominal sample); the 200-sample runs of column_mc at ss and ff judge it under mismatch.
 xdet RBLR det VDD VSS control_inv2
 xsd1 det sd1 VDD VSS control_inv
-xsd2 sd1 sd VDD VSS control_inv
-xsd3 sd sdb VDD VSS control_inv
+xsd2 sd1 sd2 VDD VSS control_inv
+xsd3 sd2 sd3 VDD VSS control_inv
+xsd4 sd3 sd VDD VSS control_inv
+xsdb sd sdb VDD VSS control_inv
 
 * output latches: open from the strobe to the falling edge
 * The sense outputs hold still until the precharge, so the latches need no

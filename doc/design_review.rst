@@ -92,8 +92,12 @@ Second review
      - serious
      - The input latches stay closed after the falling edge until the write wordline replica shows WWL low and
        the write driver has let go; the write driver has its own enable (WD_EN) apart from the decoder's WR_EN.
-     - The image bench changes every input exactly the stated hold time after each rising edge, and each write is
-       followed by a write of another row with other data.
+     - write_release (control, the whole decoder, a write driver and two cells of column 15, every corner):
+       a write of 0 into row 3, then at once a write of 1 into row 4 with A and DIN changed the stated hold time
+       after the rising edge. It counts a wrong row, WWL4 rising in the first write's cycle, and latches reopening
+       before WWL3 is low (write_errors), and prints the time from WWL3 low to the latches reopening
+       (release_margin_ns). Result at ss, 0.9 V: no error, 2.05 ns (signoff sim write_release at ss, schematic).
+       The image bench also changes every input the stated hold time after each rising edge.
    * - 2
      - A replica column outside the drawn array keeps its estimated load while the real bitlines grow.
      - serious
@@ -105,9 +109,10 @@ Second review
      - serious
      - PRED is checked against the window average in image and power; the image reads run at N = 1 and N = 0,
        so PRED moves during the run.
-     - image and power count pred_errors. The image bench runs the predictor's RTL through d_cosim; the gate
-       netlist runs in the power bench at tt and in predictor_power alone. A gate-level run at ss and 0.9 V is
-       not built yet (pending).
+     - image and power count pred_errors. The image bench runs the predictor's RTL through d_cosim, so the
+       gate netlist runs alone in predictor_gates on the image case's reads, with PRED checked against the window
+       average at every corner (ss and sf at 0.9 V among them), in predictor_power at tt, and inside the power
+       bench at tt.
    * - 4
      - The adder does not have a whole cycle; a flow constrained with DOUT at the clock edge reports false slack.
      - serious

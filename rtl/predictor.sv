@@ -92,9 +92,13 @@ module predictor (
     end
 
   // PRED, on the falling edge after the window's last add
+  // The shifter sees the sum only while done is high, so that it does not follow every add of the window.
+  logic [12:0] sum_done;
+  assign sum_done = sum & {13{done}};
+
   always_ff @(posedge clk_pred or negedge rst_n)
     if (!rst_n) pred <= 8'd128;
-    else        pred <= 8'(sum >> (n_held + 3'd1));
+    else        pred <= 8'(sum_done >> (n_held + 3'd1));
 
 endmodule
 

@@ -164,6 +164,17 @@ cload_dout DOUT 0 5f
 + v(xcell_14.q)=0 v(xcell_14.qb)={vdd} v(xcell_15.q)=0 v(xcell_15.qb)={vdd}
 + v(xsense.latchb)={vdd} v(xsense.latch)=0
 
+* Without these guesses the operating point of some mismatch draws fails even under
+* source stepping. They are the levels that the circuit holds while CLK is low.
+.nodeset v(clk)=0 v(re)=0 v(we)={vdd} v(a0)={vdd} v(a1)={vdd} v(a2)={vdd} v(a3)={vdd}
++ v(din15)={vdd} v(din_rest)=0 v(p7)=0 v(al0)={vdd} v(al1)={vdd} v(al2)={vdd} v(al3)={vdd}
++ v(rd_en)=0 v(wr_en)=0 v(wd_en)=0 v(pchg_n)=0 v(lat_en)=0 v(lat_enb)={vdd}
++ v(rbl0)={vdd} v(rbl1)={vdd} v(rblr)={vdd} v(bl)={vdd} v(blb)={vdd} v(pl)=0 v(plb)={vdd}
++ v(rwl0)=0 v(rwl1)=0 v(rwl2)=0 v(rwl3)=0 v(rwl4)=0 v(rwl5)=0 v(rwl6)=0 v(rwl7)=0
++ v(rwl8)=0 v(rwl9)=0 v(rwl10)=0 v(rwl11)=0 v(rwl12)=0 v(rwl13)=0 v(rwl14)=0 v(rwl15)=0
++ v(wwl0)=0 v(wwl1)=0 v(wwl2)=0 v(wwl3)=0 v(wwl4)=0 v(wwl5)=0 v(wwl6)=0 v(wwl7)=0
++ v(wwl8)=0 v(wwl9)=0 v(wwl10)=0 v(wwl11)=0 v(wwl12)=0 v(wwl13)=0 v(wwl14)=0 v(wwl15)=0
+
 .save v(clk) v(dout) v(rbl0) v(rbl1) v(lat_enb) v(xsense.trip0) v(xsense.trip1)
 + v(xcell_15.q) v(xcell_15.qb)
 .tran 0.1n {6*tclk}

@@ -1,8 +1,8 @@
 * energy: read energy at 100% and at 0% correct prediction, 0.9 V
 * The core alone, with PRED held at 0x5A by the bench through sg13g2_buf_2 and every input through sg13g2_buf_2
-* from a bench supply. Rows 0 to 3 hold the pred word and rows 4 to 7 its complement. The energy is the charge
-* that the core's own supplies (periphery and cell array) deliver over three reads of each kind, with the recharge
-* of each read's bitlines in the low phase after it.
+* from a bench supply. The bench writes the pred word into rows 0 to 3 and its complement into rows 4 to 7, then
+* reads them (cycles 10 to 17). The energy is the charge that the core's own supplies (periphery and cell array)
+* deliver over three reads of each kind, with the recharge of each read's bitlines in the low phase after it.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../cells/core.sp
@@ -42,15 +42,15 @@ xdut CLK RE WE A0 A1 A2 A3
 
 .tran 0.1n {(cycles+0.3)*tclk}
 
-* charge over reads 1 to 3 (100%) and 5 to 7 (0%)
-.meas tran q_core_100 integ i(vcore) from={2*tclk} to={5*tclk}
-.meas tran q_cell_100 integ i(vcell) from={2*tclk} to={5*tclk}
-.meas tran q_core_0 integ i(vcore) from={6*tclk} to={9*tclk}
-.meas tran q_cell_0 integ i(vcell) from={6*tclk} to={9*tclk}
+* charge over the reads of rows 1 to 3 (100%, cycles 11 to 13) and 5 to 7 (0%, cycles 15 to 17)
+.meas tran q_core_100 integ i(vcore) from={11*tclk} to={14*tclk}
+.meas tran q_cell_100 integ i(vcell) from={11*tclk} to={14*tclk}
+.meas tran q_core_0 integ i(vcore) from={15*tclk} to={18*tclk}
+.meas tran q_cell_0 integ i(vcell) from={15*tclk} to={18*tclk}
 
-* read data
-.meas tran dout_100 find v(dout1) at={4.4*tclk}
-.meas tran dout_0 find v(dout1) at={8.4*tclk}
+* read data: bit 1 is 1 in the pred word and 0 in its complement
+.meas tran dout_100 find v(dout1) at={13.4*tclk}
+.meas tran dout_0 find v(dout1) at={17.4*tclk}
 
 .meas tran energy_100_pj param='-(q_core_100 + q_cell_100) * vdd / 3 * 1e12'
 .meas tran energy_0_pj param='-(q_core_0 + q_cell_0) * vdd / 3 * 1e12'

@@ -60,6 +60,9 @@ xbuf_pred7 PRED7 rtl_pred7 vdd 0 sg13g2_buf_2
 .tran 0.1n {(cycles+0.3)*tclk}
 
 .control
+* With an XSPICE device in the circuit ngspice lowers trtol from its default of 7 to 1 for the whole circuit,
+* which made a run at tt take over 30 minutes; xtrtol keeps the default that every other bench uses.
+set xtrtol=7
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(pred0) v(pred1) v(pred2) v(pred3) v(pred4) v(pred5) v(pred6) v(pred7)

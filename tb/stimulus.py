@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Type out a case file as the input sources of a bench: one PWL source a macro input, behind an sg13g2_buf_2.
 
-usage: stimulus.py CASE OUT.inc [--pins core|macro] [--array INSTANCE]
-       stimulus.py --loads OUT.inc [--pins core|macro]
+usage: stimulus.py CASE OUT.inc [--pins core|macro|predictor] [--array INSTANCE]
+       stimulus.py --loads OUT.inc [--pins core|macro|predictor]
 
 The times are expressions of the deck's parameters tclk (period), thold (input hold after the rising edge) and
 tedge (the source's edge, before the buffer), so one include serves every corner. Cycle k is low from k*tclk and
-rises at (k+0.5)*tclk; its inputs are set at the previous rising edge plus thold.
+rises at (k+0.5)*tclk; its inputs are set at the previous rising edge plus thold. With --pins predictor it drives
+the predictor generator alone: RST_N, RE, WE and NSEL as on the macro, and DOUT as the macro would show it, each
+read's word from the rising edge of its cycle plus tdout (the deck's clock-to-DOUT time) until the next read's.
 """
 
 import argparse
@@ -19,6 +21,8 @@ import cases  # noqa: E402
 
 def levels(case, pins):
     """Each input's level (0 or 1) in each cycle."""
+    if pins == "predictor":
+        return predictor_levels(case)
     table = {}
     for name in ["RE", "WE", *(f"A{bit}" for bit in range(4)), *(f"DIN{bit}" for bit in range(16))]:
         table[name] = []
@@ -43,7 +47,26 @@ def levels(case, pins):
     return table
 
 
-def pwl(values, falls_after_start=False):
+def predictor_levels(case):
+    """The predictor generator's inputs in each cycle: the macro's RST_N, RE, WE and NSEL, and DOUT, where the
+    level of cycle k is the word that the last read before cycle k returned (0 before the first read)."""
+    expected = cases.reference(case)
+    table = {name: [] for name in ["RST_N", "RE", "WE", "NSEL0", "NSEL1", "NSEL2", *(f"DOUT{bit}" for bit in range(16))]}
+    shown = 0
+    for index, cycle in enumerate(case.cycles):
+        table["RST_N"].append(int(cycle.op != "reset"))
+        table["RE"].append(int(cycle.op == "read"))
+        table["WE"].append(int(cycle.op == "write"))
+        for bit in range(3):
+            table[f"NSEL{bit}"].append(cycle.nsel >> bit & 1)
+        for bit in range(16):
+            table[f"DOUT{bit}"].append(shown >> bit & 1)
+        if index in expected.reads:
+            shown = expected.reads[index]
+    return table
+
+
+def pwl(values, falls_after_start=False, delay="thold"):
     """A PWL of the levels, changing at each cycle's input time. An input low from the first cycle on can start
     high and fall a tenth of a cycle in, so that logic simulated through d_cosim sees an edge."""
     points = [f"0 {{{values[0]}*vdd}}"]
@@ -51,7 +74,7 @@ def pwl(values, falls_after_start=False):
         points = ["0 {vdd}", "{0.1*tclk} {vdd}", "{0.1*tclk+tedge} 0"]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
-            change = f"{index - 0.5}*tclk+thold"
+            change = f"{index - 0.5}*tclk+{delay}"
             points.append(f"{{{change}}} {{{values[index - 1]}*vdd}}")
             points.append(f"{{{change}+tedge}} {{{values[index]}*vdd}}")
     return " ".join(points)
@@ -70,12 +93,13 @@ def preload(case, array, card=".nodeset"):
     return lines
 
 
-def write(case, pins, source_name, array=None):
+def write(case, pins, source_name, array=None, reset_edge=False):
     lines = [f"* Input sources of {source_name}: typed out by tb/stimulus.py; do not edit"]
     for name, values in levels(case, pins).items():
-        lines.append(f"vstim_{name.lower()} stim_{name.lower()} 0 pwl({pwl(values, name == 'RST_N')})")
+        delay = "tdout" if name.startswith("DOUT") else "thold"
+        lines.append(f"vstim_{name.lower()} stim_{name.lower()} 0 pwl({pwl(values, reset_edge and name == 'RST_N', delay)})")
         lines.append(f"xbuf_{name.lower()} {name} stim_{name.lower()} vbench 0 sg13g2_buf_2")
-    if case.preload and not array:
+    if case.preload and not array and pins != "predictor":
         raise SystemExit(f"{source_name} preloads rows: give the array instance with --array")
     if array:
         lines += preload(case, array)
@@ -85,7 +109,8 @@ def write(case, pins, source_name, array=None):
 
 def loads(pins):
     """The next stage on each macro output: an sg13g2_inv_1 on the bench supply and 5 fF."""
-    outputs = [f"DOUT{bit}" for bit in range(16)] + ([f"PRED{bit}" for bit in range(8)] if pins == "macro" else [])
+    outputs = [f"DOUT{bit}" for bit in range(16)] if pins != "predictor" else []
+    outputs += [f"PRED{bit}" for bit in range(8)] if pins != "core" else []
     lines = ["* Output loads: typed out by tb/stimulus.py; do not edit"]
     for name in outputs:
         lines.append(f"xload_{name.lower()} next_{name.lower()} {name} vbench 0 sg13g2_inv_1")
@@ -97,11 +122,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("case", nargs="?")
     parser.add_argument("out")
-    parser.add_argument("--pins", choices=("core", "macro"), default="macro")
+    parser.add_argument("--pins", choices=("core", "macro", "predictor"), default="macro")
     parser.add_argument("--loads", action="store_true", help="write the output loads instead")
     parser.add_argument("--array", help="the array instance whose cells preload sets, as xdut.xarray")
     parser.add_argument("--ic-only", action="store_true", help="write only the initial cell states of --array")
     parser.add_argument("--card", choices=(".nodeset", ".ic"), default=".nodeset", help="how the cell states are set")
+    parser.add_argument("--reset-edge", action="store_true",
+                        help="RST_N starts high and falls a tenth of a cycle in, for logic run through d_cosim, which"
+                        " needs an edge; without it RST_N is low from the start, so that the gates' flip-flops are"
+                        " in reset at the operating point")
     args = parser.parse_args(argv)
     if args.loads:
         with open(args.out, "w") as out:
@@ -119,7 +148,7 @@ def main(argv=None):
             out.write("\n".join(preload(case, args.array, args.card)) + "\n")
         return
     with open(args.out, "w") as out:
-        out.write(write(case, args.pins, os.path.basename(args.case), args.array))
+        out.write(write(case, args.pins, os.path.basename(args.case), args.array, args.reset_edge))
 
 
 if __name__ == "__main__":

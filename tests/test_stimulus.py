@@ -1,0 +1,75 @@
+"""Tests of the stimulus writer's predictor pins: DOUT as the macro shows it, RST_N, and bad input."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+import cases  # noqa: E402
+import stimulus  # noqa: E402
+
+SMALL = """
+nsel 0
+reset
+write 0 1234
+write 1 abcd
+read 1
+read 0
+idle
+"""
+
+
+def test_predictor_dout_follows_each_read_one_cycle_later():
+    table = stimulus.levels(cases.parse(SMALL), "predictor")
+    words = [sum(table[f"DOUT{bit}"][cycle] << bit for bit in range(16)) for cycle in range(6)]
+    # cycle 3 reads row 1 (abcd), cycle 4 reads row 0 (1234); each word shows from the next cycle's level on
+    assert words == [0, 0, 0, 0, 0xABCD, 0x1234]
+
+
+def test_predictor_dout_changes_tdout_after_the_reads_rising_edge():
+    text = stimulus.write(cases.parse(SMALL), "predictor", "small.case")
+    line = next(line for line in text.splitlines() if line.startswith("vstim_dout0 "))
+    # bit 0: 0 until abcd (1) shows, then 1234 (0); the read of cycle 3 rises at 3.5 tclk
+    assert "{3.5*tclk+tdout} {0*vdd} {3.5*tclk+tdout+tedge} {1*vdd}" in line
+    assert "{4.5*tclk+tdout} {1*vdd} {4.5*tclk+tdout+tedge} {0*vdd}" in line
+    assert "thold" not in line
+
+
+def test_inputs_change_at_the_hold_time_and_reset_starts_low():
+    text = stimulus.write(cases.parse(SMALL), "predictor", "small.case")
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("vstim_")}
+    assert lines["vstim_re"].endswith("pwl(0 {0*vdd} {2.5*tclk+thold} {0*vdd} {2.5*tclk+thold+tedge} {1*vdd}"
+                                      " {4.5*tclk+thold} {1*vdd} {4.5*tclk+thold+tedge} {0*vdd})")
+    assert "pwl(0 {0*vdd} {0.5*tclk+thold}" in lines["vstim_rst_n"]
+    edge = stimulus.write(cases.parse(SMALL), "macro", "small.case", reset_edge=True)
+    assert "pwl(0 {vdd} {0.1*tclk} {vdd} {0.1*tclk+tedge} 0" in edge
+
+
+def test_garbled_case_fails(tmp_path):
+    bad = tmp_path / "bad.case"
+    bad.write_text("write 0 12345\n")
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "stimulus.py"), str(bad),
+                             str(tmp_path / "out.inc"), "--pins", "predictor"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.inc").exists()
+
+
+def test_missing_case_fails(tmp_path):
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "stimulus.py"), str(tmp_path / "none.case"),
+                             str(tmp_path / "out.inc")], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_committed_includes_are_what_the_generator_types(tmp_path):
+    """Every include that `make stimulus` types out equals the committed one in tb/."""
+    result = subprocess.run(["make", "-s", "-C", ROOT, "stimulus", f"STIM_DIR={tmp_path}"], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    made = sorted(os.listdir(tmp_path))
+    assert len(made) == 11
+    for name in made:
+        with open(tmp_path / name) as new, open(os.path.join(ROOT, "tb", name)) as old:
+            assert new.read() == old.read(), name
