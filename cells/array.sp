@@ -7,7 +7,7 @@
 * wordline sees the load of one more real cell and no node floats.
 .subckt replica WWL RWL RBLR VDDC VSS
 XMword RBLR RWL N0 VSS sg13_lv_nmos w=0.2u l=0.13u $ as the bitcell read stack
-XMdata N0 VDDC VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ as the bitcell read stack
+XMdata N0 VDDC VSS VSS sg13_lv_nmos w=0.2u l=0.26u $ twice the length: a slower stack, so that the strobe waits for the slow cells under mismatch
 
 * wordline load
 XMword_load VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ second read wordline gate

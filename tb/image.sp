@@ -31,7 +31,9 @@ xcore CLK RE WE A0 A1 A2 A3
 + vdd vddc 0 annpred_core
 
 * predictor RTL
-.model to_digital adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd})
+* One threshold at half supply: a band between in_low and in_high gives an unknown value while an edge crosses it,
+* and the RTL took both 0 to x and x to 1 as rising edges, clocking its flip-flops twice.
+.model to_digital adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 .model predictor_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/predictor_cosim.vvp"]
 asample [CLK RST_N RE WE NSEL0 NSEL1 NSEL2

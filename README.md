@@ -49,6 +49,20 @@ section III-A.
 A, RE, WE and DIN are caught by input latches that close on the rising edge: setup 1.0 ns, hold 0.5 ns. The macro
 is specified at 100 MHz from 1.08 V up and at 50 MHz below.
 
+## How it works
+
+CLK low: every read bitline is precharged, the wordlines are low and the input latches are open. CLK high is the
+access. A read raises one read wordline; a column whose bit differs from the predictor bit discharges one of its
+two read bitlines, and a skewed inverter trips. A replica column, which always mispredicts, times a strobe that
+opens the output latches once and then ends the read wordline, so DOUT = pred XOR miss moves at most once a read. A
+write drives the write bitlines from the latched DIN while the write wordline is high, and keeps driving until a
+replica of the wordline path shows it low; the input latches stay closed until then.
+
+The predictor generator adds both pixels of the held DOUT on the rising edge after each read, starting each
+window's sum at 2^N so that the shift right by N+1 rounds, and loads PRED on the falling edge after the window's
+last add. DOUT settles at the strobe, so the adder has the period minus the access time, not a whole cycle; the
+flow's constraints must give DOUT an input delay equal to the worst measured clock-to-DOUT time.
+
 ## Results
 
 RESULTS_TABLE
