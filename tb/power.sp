@@ -34,6 +34,9 @@ xdut CLK RST_N RE WE A0 A1 A2 A3
 * output loads
 .include output_loads.inc
 
+* KLU: the whole macro with the predictor's gates is the largest circuit of the project; on the access bench KLU
+* gave the same access time to 0.1 ps in 23% less CPU than the default solver.
+.options klu
 .tran 0.1n {(cycles+0.3)*tclk}
 
 * energy of each rail over cycles 18 to 36

@@ -78,7 +78,7 @@ The main job, the image bench at the typical corner:
 
     make setup image
 
-The tests (the read checker, the SNM measure and the predictor's RTL bench):
+The tests (the read checker, the SNM measure, the stimulus writer and the predictor's RTL bench):
 
     make setup test
 
