@@ -25,8 +25,10 @@ First review
      - Sum starting at 2^N (no rounding adder), clock gates on the sum and count (read flag), PRED (window end)
        and NSEL (window start), read enable on the predecoders only, self-timed RWL.
      - The power bench prints power_uw, core_uw and predictor_uw apart at N = 4 with a fixed 50% stream; the
-       predictor_power bench measures the gate netlist alone. Result: see the README's table; the row is pending
-       while missed.
+       predictor_power bench measures the gate netlist alone: 174.7 uW at tt, against a budget of 85 uW (CI run,
+       schematic). The power row is missed and pending; three attempts at the predictor are recorded in
+       doc/failures/predictor-power.rst. The whole macro: 257.1 uW, of which the core 79.2 uW and the predictor 177.9 uW (power bench, tt, CI run,
+       schematic), with no read, glitch or PRED error (function_typical met).
    * - R2
      - A transparent output latch shows pred first and the stored bit later, so DOUT glitches and a first-crossing
        access time reads far too short.
@@ -34,7 +36,8 @@ First review
      - The replica column's strobe opens the output latch once, after the slowest column has tripped.
      - access measures the last DOUT crossing after a previous DOUT equal to the pred word and to its complement
        (moved_bits counts bits that move when they must hold); image and power count every read with more than
-       one DOUT transition as an error.
+       one DOUT transition as an error. CI run, schematic: access 2.00 to 4.40 ns over the five corners at 0.9 V,
+       no wrong or moved bit; image IMAGE_GLITCH.
    * - R3
      - The write driver let go at the falling edge while the far WWL was still high, so the cell saw a read
        disturb on new data.
@@ -42,37 +45,43 @@ First review
      - Inputs latched at the rising edge; the write driver has its own enable, held until a replica of the write
        wordline path shows the wordline low.
      - column_mc writes both values into the far cell through the real control and decoder and judges the stored
-       nodes at the next rising edge, 200 samples at ss and ff; the image bench holds inputs only for the stated
-       hold time.
+       nodes at the next rising edge, 200 samples at ss and ff: no failure in either (least read margin 49 mV at
+       ss, 422 mV at ff; CI run, schematic). The image bench holds inputs only for the stated hold time, and
+       write_release (second review, case 1) writes three rows in a row at every corner.
    * - R4
      - The adder had half a cycle after a slow DOUT, and a wrong predictor passes every read-back row.
      - serious
      - DOUT is added on the rising edge after the read; the flow's input delay on DOUT is the measured access.
      - image and power compare PRED before every rising edge with the window average computed from the data;
-       the logic bench does the same on the RTL for N = 0 to 7 (failures = 0, logic run).
+       the logic bench does the same on the RTL for N = 0 to 7 (failures = 0), and predictor_gates on the gate
+       netlist at ss (0 errors). CI run: image IMAGE_PRED.
    * - R5
      - A new PRED reaching the pred lines while a read wordline is high discharges a correct column.
      - minor
      - PRED loads on the falling edge after the window ends, when the self-timed RWL has ended.
      - The image bench's N = 0 pass prints pred_margin_ns, the least time from a read wordline falling to a pred
-       line moving, which must be positive at every corner.
+       line moving, which must be positive at every corner (project row pred_margin). CI run: PRED_MARGIN.
    * - R6
      - Leakage taken from the macro's VDD counts the periphery.
      - minor
      - The array's cell supply is a pin of its own; the array is measured alone with its lines held at the
        precharged and idle levels.
-     - leakage prints the array per bit (the row) and the whole core, in both data states.
+     - leakage prints the array per bit (the row) and leakage_core the whole core, each in both data states
+       with the states checked. CI run at ff: 1.47 nA a bit for the array, 3.59 uA for the whole core.
    * - R7
      - The transistor-level benches overrun CI's time.
      - serious for CI
      - column_mc is a one-column slice of at most 6 cycles; the image bench runs the predictor's RTL through
        d_cosim, because the gate-level predictor took far longer than its budget; power keeps the gate netlist.
-     - The README lists the measured CPU time of each bench.
+     - The README lists the measured CPU time of each bench and of the whole CI run. Still open in practice:
+       the image bench takes 25 to 70 CPU minutes a corner and the power bench over an hour, so CI takes well
+       over its 30 minutes.
    * - R8
      - The fixed part of a read may reach 0.4 pJ, which puts the energy ratio near its limit.
      - minor
      - Fixed part budgeted at 0.20 pJ.
-     - energy prints fixed_pj and per_column_fj beside the ratio.
+     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V: ratio 0.242, fixed part
+       0.130 pJ, 25.4 fJ a mispredicted column.
 
 Second review
 -------------
@@ -96,7 +105,9 @@ Second review
        a write of 0 into row 3, then at once a write of 1 into row 4 with A and DIN changed the stated hold time
        after the rising edge. It counts a wrong row, WWL4 rising in the first write's cycle, and latches reopening
        before WWL3 is low (write_errors), and prints the time from WWL3 low to the latches reopening
-       (release_margin_ns). Result at ss, 0.9 V: no error, 2.05 ns (signoff sim write_release at ss, schematic).
+       (release_margin_ns), and latch_close_ns, the time from the clock pin to the last input-latch gate past
+       half supply. CI run, schematic: no error at any corner, release margin 0.55 to 2.05 ns, latches closed 0.05
+       to 0.20 ns after the clock pin.
        The image bench also changes every input the stated hold time after each rising edge.
    * - 2
      - A replica column outside the drawn array keeps its estimated load while the real bitlines grow.

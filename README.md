@@ -65,7 +65,40 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematics with estimated wire loads (nothing is drawn yet), from the CI run of
+2026-12-24 (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row says otherwise.
+"Pending" rows stand in signoff/pending with their reason.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| read_access: clock to valid DOUT, mispredicted read, far row, 0.9 V | at most 8 ns | 4.40 ns | ss (2.00 to 4.40 ns over the five corners) | met |
+| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.242 (fixed part 0.130 pJ, 25.4 fJ a mispredicted column) | tt | met |
+| energy_ratio_stretch | at most 0.5 (stretch) | 0.242 | tt | met |
+| mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff (least read margin 49 mV at ss) | ss, ff | met |
+| hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | SNM_GOAL | SNM_WHERE | met |
+| leakage: array, per bit, worse data state | at most 2 nA | 1.47 nA | ff | met |
+| image: 16-row image written and read back, errors | 0 | IMAGE_FIG | every corner | IMAGE_STATUS |
+| function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | met |
+| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 257.1 uW (core 79.2 uW, predictor 177.9 uW) | tt | pending |
+| model_energy: model against transistors | within 15% | no model yet | | pending |
+| logic_bench: predictor RTL self-check, failures | 0 | 0 (547 windows) | Icarus | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | met |
+| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | no flow yet | | pending |
+
+The project's own rows, beside the specification's:
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 3.59 uA | ff | met |
+| write_release_errors (second review, case 1) | 0 | 0 | every corner | met |
+| write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.20 ns | ss | met |
+| write_release_margin: written wordline low to latches reopening | at least 0.2 ns | 0.55 ns | ff | met |
+| predictor_gates: gate netlist on the image case, PRED errors (case 3) | 0 | 0 | ss | met |
+| predictor_power_alone: gate netlist on the power stream | at most 85 uW (stretch, the budget) | 174.7 uW | tt | missed |
+| predictor_power_pred: PRED held at 128 on the power stream | 1 | 1 | tt | met |
+| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | PRED_MARGIN_FIG | every corner | PRED_MARGIN_STATUS |
+| leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | met |
+
 
 ## Running it
 
@@ -87,7 +120,29 @@ runs `signoff run` on each configuration in signoff/.
 
 No block has a feedback amplifier or a self-biased circuit, so no stability or start-up row applies.
 
-BENCH_TABLE
+### CPU time of the benches
+
+One ngspice run a bench, one thread, as measured with `signoff sim` (user CPU seconds) during this issue's work; the
+figures come from schematics. The whole CI run is timed at the end of the table.
+
+| Bench | What it simulates | Runs in CI | CPU a run |
+|---|---|---|---|
+| logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s |
+| predictor_power | the predictor's gates alone, 39 cycles at 100 MHz | tt | 800 s |
+| predictor_gates | the predictor's gates alone, the image case's 35 cycles | ss | 1198 s |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | under 1 s a sample |
+| column_mc | one column slice with control and decoder, 6 cycles | 200 samples at ss and at ff | 50 s (ss), 37 s (ff) a sample |
+| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners | 26 s (ss) |
+| access | the core, 7 cycles | 5 corners at 0.9 V | 293 s (tt), 304 s (ss) |
+| energy | the core, 19 cycles | tt at 0.9 V | 696 s |
+| leakage | the array alone, two states | ff | 20 s |
+| leakage_core | two whole cores written and left idle, 17 cycles | ff | 1294 s |
+| image | the core with the predictor's RTL through d_cosim, 35 cycles | 5 corners | 1485 s (tt), 1591 s (ss), 1589 s (sf), 1813 s (ff); over 4094 s at fs (stopped by its 75-minute limit before the limit was raised) |
+| power | the whole macro with the predictor's gates, 39 cycles | tt | over 4247 s with the default solver (stopped by its 75-minute limit); KLU since |
+
+The image and power benches are far over what CI's 30 minutes allow (R7): the image bench already runs the predictor
+as RTL, and the power bench must keep the gate netlist. CI_TIME_LINE
+
 
 ## Layout of the project
 
