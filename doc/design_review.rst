@@ -37,7 +37,8 @@ First review
      - access measures the last DOUT crossing after a previous DOUT equal to the pred word and to its complement
        (moved_bits counts bits that move when they must hold); image and power count every read with more than
        one DOUT transition as an error. CI run, schematic: access 2.00 to 4.40 ns over the five corners at 0.9 V,
-       no wrong or moved bit; image IMAGE_GLITCH.
+       no wrong or moved bit; image counted no glitch at tt, ss, ff and sf, nor power at tt (image at fs had not ended when this was
+       written)
    * - R3
      - The write driver let go at the falling edge while the far WWL was still high, so the cell saw a read
        disturb on new data.
@@ -54,13 +55,14 @@ First review
      - DOUT is added on the rising edge after the read; the flow's input delay on DOUT is the measured access.
      - image and power compare PRED before every rising edge with the window average computed from the data;
        the logic bench does the same on the RTL for N = 0 to 7 (failures = 0), and predictor_gates on the gate
-       netlist at ss (0 errors). CI run: image IMAGE_PRED.
+       netlist at ss (0 errors). CI run: no PRED error in image at tt, ss, ff and sf, nor in power at tt (image at fs had not ended when
+       this was written).
    * - R5
      - A new PRED reaching the pred lines while a read wordline is high discharges a correct column.
      - minor
      - PRED loads on the falling edge after the window ends, when the self-timed RWL has ended.
      - The image bench's N = 0 pass prints pred_margin_ns, the least time from a read wordline falling to a pred
-       line moving, which must be positive at every corner (project row pred_margin). CI run: PRED_MARGIN.
+       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.77 to 9.14 ns at tt, ss, ff and sf (fs not yet known).
    * - R6
      - Leakage taken from the macro's VDD counts the periphery.
      - minor

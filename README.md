@@ -75,9 +75,9 @@ Every figure below comes from schematics with estimated wire loads (nothing is d
 | energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.242 (fixed part 0.130 pJ, 25.4 fJ a mispredicted column) | tt | met |
 | energy_ratio_stretch | at most 0.5 (stretch) | 0.242 | tt | met |
 | mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff (least read margin 49 mV at ss) | ss, ff | met |
-| hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | SNM_GOAL | SNM_WHERE | met |
+| hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | 258 mV (mean 310.1 mV, sigma 12.9 mV, 100 samples) | ff, the worst of the five corners | met |
 | leakage: array, per bit, worse data state | at most 2 nA | 1.47 nA | ff | met |
-| image: 16-row image written and read back, errors | 0 | IMAGE_FIG | every corner | IMAGE_STATUS |
+| image: 16-row image written and read back, errors | 0 | 0 at tt, ss, ff and sf (no wrong read, no DOUT glitch, no PRED error); fs had not ended when this was written | every corner | met at four corners; fs not yet known |
 | function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | met |
 | power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 257.1 uW (core 79.2 uW, predictor 177.9 uW) | tt | pending |
 | model_energy: model against transistors | within 15% | no model yet | | pending |
@@ -96,7 +96,7 @@ The project's own rows, beside the specification's:
 | predictor_gates: gate netlist on the image case, PRED errors (case 3) | 0 | 0 | ss | met |
 | predictor_power_alone: gate netlist on the power stream | at most 85 uW (stretch, the budget) | 174.7 uW | tt | missed |
 | predictor_power_pred: PRED held at 128 on the power stream | 1 | 1 | tt | met |
-| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | PRED_MARGIN_FIG | every corner | PRED_MARGIN_STATUS |
+| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.77 ns (tt; 5.77 to 9.14 ns at tt, ss, ff, sf); fs not yet known | every corner | met at four corners |
 | leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | met |
 
 
@@ -137,11 +137,12 @@ figures come from schematics. The whole CI run is timed at the end of the table.
 | energy | the core, 19 cycles | tt at 0.9 V | 696 s |
 | leakage | the array alone, two states | ff | 20 s |
 | leakage_core | two whole cores written and left idle, 17 cycles | ff | 1294 s |
-| image | the core with the predictor's RTL through d_cosim, 35 cycles | 5 corners | 1485 s (tt), 1591 s (ss), 1589 s (sf), 1813 s (ff); over 4094 s at fs (stopped by its 75-minute limit before the limit was raised) |
-| power | the whole macro with the predictor's gates, 39 cycles | tt | over 4247 s with the default solver (stopped by its 75-minute limit); KLU since |
+| image | the core with the predictor's RTL through d_cosim, 35 cycles | 5 corners | 1485 s (tt), 1591 s (ss), 1589 s (sf), 1813 s (ff); at fs over 4700 s (not ended when this was written) |
+| power | the whole macro with the predictor's gates, 39 cycles | tt | about 45 minutes with KLU in the CI run (over 4247 s with the default solver, stopped by its 75-minute limit) |
 
 The image and power benches are far over what CI's 30 minutes allow (R7): the image bench already runs the predictor
-as RTL, and the power bench must keep the gate netlist. CI_TIME_LINE
+as RTL, and the power bench must keep the gate netlist. The whole CI run of 2026-12-24 (clean clone, started 01:45 UTC) had not ended after two hours when this was
+written: all else had finished, with the image run at fs still going past 79 CPU minutes.
 
 
 ## Layout of the project
