@@ -239,9 +239,9 @@ XMpcp PCHG_N pchg VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMrpc RBLR PCHG_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * replica column detector and strobe delay
-* The replica cell is as strong as a real one, so the margin over slow columns under mismatch is this delay,
-* four inverters after the detector: a nominal column at ss is 250 mV past its trip when the latch opens
-* (column_mc, ss, nominal sample); the 200-sample runs of column_mc at ss and ff judge it under mismatch.
+* The margin over slow columns under mismatch is the replica's slower stack (cells/array.sp) and this delay,
+* four inverters after the detector. The 200-sample runs of column_mc judge it: no failure at ss or ff, least
+* read margin 49 mV at ss (CI run of 2026-12-24, schematic).
 xdet RBLR det VDD VSS control_inv2
 xsd1 det sd1 VDD VSS control_inv
 xsd2 sd1 sd2 VDD VSS control_inv
