@@ -34,7 +34,7 @@ STIM_DIR ?= tb
 STIM     := $(PYTHON) tb/stimulus.py
 stimulus:
 	$(STIM) tests/cases/image.case $(STIM_DIR)/image_stimulus.inc --pins macro --reset-edge --array xcore.xarray
-	$(STIM) tests/cases/power.case $(STIM_DIR)/power_stimulus.inc --pins macro --array xdut.xcore.xarray
+	$(STIM) tests/cases/power.case $(STIM_DIR)/power_stimulus.inc --pins macro --array xdut.xcore.xarray --card .ic
 	$(STIM) tests/cases/access.case $(STIM_DIR)/access_stimulus.inc --pins core --array xdut.xarray
 	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy_stimulus.inc --pins core --array xdut.xarray
 	$(STIM) tests/cases/power.case $(STIM_DIR)/predictor_power_stimulus.inc --pins predictor

@@ -1,9 +1,10 @@
 * power: the whole macro, predictor gates included, reading at 100 MHz with 50% correct prediction
 * The macro with its three rails apart: periphery, cell array and predictor, each from its own source at {vdd}.
 * Every input goes through sg13g2_buf_2 from a bench supply; each DOUT and PRED drives an sg13g2_inv_1 and 5 fF.
-* The bench resets the predictor, writes the 16 words (cycles 1 to 16) and reads (cycles 17 to 36). The power is
-* the energy of the three rails over 19 steady read cycles, 18 to 36 (each with one read's evaluation, the
-* previous read's bitline recharge and the predictor's add of it). tb/check_reads.py judges the read data, DOUT
+* The 16 words are the cells' initial states (.ic, held through the operating point); the bench resets the
+* predictor (cycle 0) and reads (cycles 1 to 20). The power is the energy of the three rails over 19 steady read
+* cycles, 2 to 20 (each with one read's evaluation, the previous read's bitline recharge and the predictor's add
+* of it). tb/check_reads.py judges the read data, DOUT
 * glitches and PRED against the window average.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
@@ -34,15 +35,12 @@ xdut CLK RST_N RE WE A0 A1 A2 A3
 * output loads
 .include output_loads.inc
 
-* KLU: the whole macro with the predictor's gates is the largest circuit of the project; on the access bench KLU
-* gave the same access time to 0.1 ps in 23% less CPU than the default solver.
-.options klu
 .tran 0.1n {(cycles+0.3)*tclk}
 
-* energy of each rail over cycles 18 to 36
-.meas tran q_core integ i(vcore) from={18*tclk} to={37*tclk}
-.meas tran q_cell integ i(vcell) from={18*tclk} to={37*tclk}
-.meas tran q_logic integ i(vlogic) from={18*tclk} to={37*tclk}
+* energy of each rail over cycles 2 to 20
+.meas tran q_core integ i(vcore) from={2*tclk} to={21*tclk}
+.meas tran q_cell integ i(vcell) from={2*tclk} to={21*tclk}
+.meas tran q_logic integ i(vlogic) from={2*tclk} to={21*tclk}
 .meas tran core_uw param='-(q_core + q_cell) * vdd / (19 * tclk) * 1e6'
 .meas tran predictor_uw param='-q_logic * vdd / (19 * tclk) * 1e6'
 .meas tran power_uw param='core_uw + predictor_uw'

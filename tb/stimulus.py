@@ -81,8 +81,9 @@ def pwl(values, falls_after_start=False, delay="thold"):
 
 
 def preload(case, array, card=".nodeset"):
-    """Operating-point guesses (.nodeset) on every cell of the array instance: the preloaded rows' content, and 0 in the others,
-    so that no cell starts balanced between its states."""
+    """The cell states of the array instance at the operating point: the preloaded rows' content, and 0 in the others,
+    so that no cell starts balanced between its states. A .nodeset is only a guess, which gmin stepping drops; an
+    .ic holds the node through the whole operating-point solution and lets it go at the transient's start."""
     lines = []
     for row in range(16):
         word = case.preload.get(row, 0)
@@ -93,7 +94,7 @@ def preload(case, array, card=".nodeset"):
     return lines
 
 
-def write(case, pins, source_name, array=None, reset_edge=False):
+def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset"):
     lines = [f"* Input sources of {source_name}: typed out by tb/stimulus.py; do not edit"]
     for name, values in levels(case, pins).items():
         delay = "tdout" if name.startswith("DOUT") else "thold"
@@ -102,7 +103,7 @@ def write(case, pins, source_name, array=None, reset_edge=False):
     if case.preload and not array and pins != "predictor":
         raise SystemExit(f"{source_name} preloads rows: give the array instance with --array")
     if array:
-        lines += preload(case, array)
+        lines += preload(case, array, card)
     lines.append(f".param cycles={len(case.cycles)}")
     return "\n".join(lines) + "\n"
 
@@ -148,7 +149,7 @@ def main(argv=None):
             out.write("\n".join(preload(case, args.array, args.card)) + "\n")
         return
     with open(args.out, "w") as out:
-        out.write(write(case, args.pins, os.path.basename(args.case), args.array, args.reset_edge))
+        out.write(write(case, args.pins, os.path.basename(args.case), args.array, args.reset_edge, args.card))
 
 
 if __name__ == "__main__":

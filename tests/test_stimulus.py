@@ -73,3 +73,15 @@ def test_committed_includes_are_what_the_generator_types(tmp_path):
     for name in made:
         with open(tmp_path / name) as new, open(os.path.join(ROOT, "tb", name)) as old:
             assert new.read() == old.read(), name
+
+
+def test_preload_as_ic_sets_each_cell_of_the_named_array():
+    case = cases.parse("preload 2 0001\nreset\nread 2\n")
+    text = stimulus.write(case, "macro", "small.case", array="xdut.xarray", card=".ic")
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")]
+    assert len(lines) == 256
+    # row 2 holds 0x0001: column 0 stores 1, column 1 stores 0; every other row stores 0
+    assert ".ic v(xdut.xarray.xcell_2_0.q)={1*vdd} v(xdut.xarray.xcell_2_0.qb)={0*vdd}" in lines
+    assert ".ic v(xdut.xarray.xcell_2_1.q)={0*vdd} v(xdut.xarray.xcell_2_1.qb)={1*vdd}" in lines
+    assert ".ic v(xdut.xarray.xcell_0_0.q)={0*vdd} v(xdut.xarray.xcell_0_0.qb)={1*vdd}" in lines
+    assert ".nodeset" not in text
