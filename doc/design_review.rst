@@ -124,8 +124,8 @@ Second review
        so PRED moves during the run.
      - image and power count pred_errors. The image bench runs the predictor's RTL through d_cosim, so the
        gate netlist runs alone in predictor_gates on the image case's reads, with PRED checked against the window
-       average at every corner (ss and sf at 0.9 V among them), in predictor_power at tt, and inside the power
-       bench at tt.
+       average at ss (0.9 V, 0 C, the gates at their slowest; not run at the other corners), in predictor_power at
+       tt, and inside the power bench at tt.
    * - 4
      - The adder does not have a whole cycle; a flow constrained with DOUT at the clock edge reports false slack.
      - serious
