@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Judge a macro run against its case: read data, DOUT glitches and PRED, from the waveforms that the deck wrote.
 
-usage: check_reads.py CASE WAVES --vdd VOLTS
+usage: check_reads.py CASE WAVES --vdd VOLTS [--held-pred]
 
 WAVES is ngspice's wrdata output with one time column and a header of names (set wr_singlescale, wr_vecnames).
 It must hold clk, dout0..15 and pred0..7; rwl0..15 and pl0..15 too for the pred line margin.
 Prints read_errors, glitch_reads, pred_errors, errors (their sum), and pred_margin_ns where pred lines moved.
+With --held-pred the bench holds the core's PRED pins itself, so no predictor acts: the waveforms need no pred
+columns, and read_errors, glitch_reads and errors (their sum) are printed, without pred_errors.
 """
 
 import argparse
@@ -82,7 +84,7 @@ def bus(waves, time, prefix, width, when, level):
     return sum((value_at(time, column(waves, f"{prefix}{bit}"), when) > level) << bit for bit in range(width))
 
 
-def judge(case, waves, vdd):
+def judge(case, waves, vdd, held_pred=False):
     expected = cases.reference(case)
     time, level = waves["time"] if "time" in waves else None, vdd / 2
     if time is None:
@@ -105,10 +107,12 @@ def judge(case, waves, vdd):
         if cycle.op == "read" and index + 1 < len(case.cycles):
             if bus(waves, time, "dout", 16, before[index + 1], level) != expected.reads[index]:
                 read_errors += 1
-        if index > 0 and bus(waves, time, "pred", 8, before[index], level) != expected.pred[index]:
+        if not held_pred and index > 0 and bus(waves, time, "pred", 8, before[index], level) != expected.pred[index]:
             pred_errors += 1
     figures = {"read_errors": read_errors, "glitch_reads": glitch_reads, "pred_errors": pred_errors,
                "errors": read_errors + glitch_reads + pred_errors}
+    if held_pred:
+        del figures["pred_errors"]
     if "rwl0" in waves and "pl0" in waves:
         margin = pred_margin(waves, time, level)
         if margin is not None:
@@ -140,9 +144,10 @@ def main(argv=None):
     parser.add_argument("case")
     parser.add_argument("waves")
     parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--held-pred", action="store_true", help="the bench holds PRED; no predictor is judged")
     args = parser.parse_args(argv)
     try:
-        figures = judge(cases.load(args.case), read_waves(args.waves), args.vdd)
+        figures = judge(cases.load(args.case), read_waves(args.waves), args.vdd, args.held_pred)
     except (OSError, cases.CaseError, WaveError) as error:
         print(f"check_reads: error: {error}", file=sys.stderr)
         return 1

@@ -3,6 +3,7 @@
 * from a bench supply. The bench writes the pred word into rows 0 to 3 and its complement into rows 4 to 7, then
 * reads them (cycles 10 to 17). The energy is the charge that the core's own supplies (periphery and cell array)
 * deliver over three reads of each kind, with the recharge of each read's bitlines in the low phase after it.
+* tb/check_reads.py (--held-pred) judges every read's 16 DOUT bits and counts reads whose DOUT moves more than once.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../cells/core.sp
@@ -48,14 +49,20 @@ xdut CLK RE WE A0 A1 A2 A3
 .meas tran q_core_0 integ i(vcore) from={15*tclk} to={18*tclk}
 .meas tran q_cell_0 integ i(vcell) from={15*tclk} to={18*tclk}
 
-* read data: bit 1 is 1 in the pred word and 0 in its complement
-.meas tran dout_100 find v(dout1) at={13.4*tclk}
-.meas tran dout_0 find v(dout1) at={17.4*tclk}
-
 .meas tran energy_100_pj param='-(q_core_100 + q_cell_100) * vdd / 3 * 1e12'
 .meas tran energy_0_pj param='-(q_core_0 + q_cell_0) * vdd / 3 * 1e12'
 .meas tran ratio param='energy_100_pj / energy_0_pj'
 .meas tran fixed_pj param='energy_100_pj'
 .meas tran per_column_fj param='(energy_0_pj - energy_100_pj) / 16 * 1e3'
-.meas tran read_errors param='(dout_100 < vdd/2 ? 1 : 0) + (dout_0 > vdd/2 ? 1 : 0)'
+
+.control
+save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vcore) i(vcell)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata energy.dat v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+quit
+.endc
 .end

@@ -93,11 +93,11 @@ def write(waves, path):
             out.write(" ".join(f"{value:.6e}" for value in row) + "\n")
 
 
-def run(case_text, waves, tmp_path):
+def run(case_text, waves, tmp_path, *options):
     (tmp_path / "case").write_text(case_text)
     write(waves, tmp_path / "waves")
     done = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "check_reads.py"), str(tmp_path / "case"),
-                           str(tmp_path / "waves"), "--vdd", str(VDD)], capture_output=True, text=True)
+                           str(tmp_path / "waves"), "--vdd", str(VDD), *options], capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     return done.returncode, {name: float(value) for name, value in figures.items()}
 
@@ -211,3 +211,21 @@ def test_garbled_case_fails(line):
 def test_read_before_write_fails():
     with pytest.raises(cases.CaseError):
         cases.reference(cases.parse("reset\nread 2\nidle\n"))
+
+
+def test_held_pred_judges_reads_without_pred_columns(tmp_path):
+    # a core bench holds PRED itself: no pred columns, and a wrong bit and a glitch still count
+    def core_waves(**faults):
+        waves = macro_waves(cases.parse(SMALL), rwl=False, **faults)
+        for bit in range(8):
+            del waves[f"pred{bit}"]
+        return waves
+    code, figures = run(SMALL, core_waves(), tmp_path, "--held-pred")
+    assert code == 0 and figures == {"read_errors": 0, "glitch_reads": 0, "errors": 0}
+    code, figures = run(SMALL, core_waves(wrong=(3, 1 << 15)), tmp_path, "--held-pred")
+    assert code == 0 and figures["read_errors"] == 1 and figures["errors"] == 1
+    code, figures = run(SMALL, core_waves(glitch=(4, 0)), tmp_path, "--held-pred")
+    assert code == 0 and figures["glitch_reads"] == 1 and figures["errors"] == 1
+    # without the flag the same waveforms lack pred0 and must fail
+    code, figures = run(SMALL, core_waves(), tmp_path)
+    assert code != 0 and not figures
