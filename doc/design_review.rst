@@ -25,10 +25,10 @@ First review
      - Sum starting at 2^N (no rounding adder), clock gates on the sum and count (read flag), PRED (window end)
        and NSEL (window start), read enable on the predecoders only, self-timed RWL.
      - The power bench prints power_uw, core_uw and predictor_uw apart at N = 4 with a fixed 50% stream; the
-       predictor_power bench measures the gate netlist alone: 174.7 uW at tt, against a budget of 85 uW (CI run,
+       predictor_power bench measures the gate netlist alone: 176.7 uW at tt, against a budget of 85 uW (CI run,
        schematic). The power row is missed and pending; three attempts at the predictor are recorded in
-       doc/failures/predictor-power.rst. The whole macro: 257.1 uW, of which the core 79.2 uW and the predictor 177.9 uW (power bench, tt, CI run,
-       schematic), with no read, glitch or PRED error (function_typical met).
+       doc/failures/predictor-power.rst. The whole macro: 259.0 uW, of which the core 79.2 uW and the predictor
+       179.8 uW (power bench, tt, CI run, schematic), with no read, glitch or PRED error (function_typical met).
    * - R2
      - A transparent output latch shows pred first and the stored bit later, so DOUT glitches and a first-crossing
        access time reads far too short.
@@ -37,8 +37,9 @@ First review
      - access measures the last DOUT crossing after a previous DOUT equal to the pred word and to its complement
        (moved_bits counts bits that move when they must hold); image and power count every read with more than
        one DOUT transition as an error. CI run, schematic: access 2.00 to 4.40 ns over the five corners at 0.9 V,
-       no wrong or moved bit; image counted no glitch at tt, ss, ff and sf, nor power at tt (image at fs had not ended when this was
-       written)
+       no wrong or moved bit; image counted no glitch at tt, ff, sf and fs, nor power at tt, nor energy at tt
+       (every DOUT bit of its 8 reads). Image at ss counted one glitch before the first read, from output
+       latches that the operating point left balanced; the bench now sets them (see the README's image row).
    * - R3
      - The write driver let go at the falling edge while the far WWL was still high, so the cell saw a read
        disturb on new data.
@@ -55,14 +56,14 @@ First review
      - DOUT is added on the rising edge after the read; the flow's input delay on DOUT is the measured access.
      - image and power compare PRED before every rising edge with the window average computed from the data;
        the logic bench does the same on the RTL for N = 0 to 7 (failures = 0), and predictor_gates on the gate
-       netlist at ss (0 errors). CI run: no PRED error in image at tt, ss, ff and sf, nor in power at tt (image at fs had not ended when
-       this was written).
+       netlist at ss (0 errors). CI run: no PRED error in image at any of the five corners, nor in power at tt.
    * - R5
      - A new PRED reaching the pred lines while a read wordline is high discharges a correct column.
      - minor
      - PRED loads on the falling edge after the window ends, when the self-timed RWL has ended.
      - The image bench's N = 0 pass prints pred_margin_ns, the least time from a read wordline falling to a pred
-       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.77 to 9.14 ns at tt, ss, ff and sf (fs not yet known).
+       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.77 to 9.14 ns over the five corners
+       (5.92 ns at fs).
    * - R6
      - Leakage taken from the macro's VDD counts the periphery.
      - minor
@@ -75,14 +76,15 @@ First review
      - serious for CI
      - column_mc is a one-column slice of at most 6 cycles; the image bench runs the predictor's RTL through
        d_cosim, because the gate-level predictor took far longer than its budget; power keeps the gate netlist.
-     - The README lists the measured CPU time of each bench and of the whole CI run. Still open in practice:
-       the image bench takes 25 to 70 CPU minutes a corner and the power bench over an hour, so CI takes well
-       over its 30 minutes.
+     - The README lists the time of each bench's runs and of the whole CI run. Still open in practice: with
+       KLU on every bench and the power stream's words preloaded, the CI run of commit ff95244 took 74 minutes
+       on 8 cores (image about 21 minutes a corner, power about 30 minutes, column_mc 400 samples of 45 to 51 s),
+       more than twice the 30 minutes that CI aims at.
    * - R8
      - The fixed part of a read may reach 0.4 pJ, which puts the energy ratio near its limit.
      - minor
      - Fixed part budgeted at 0.20 pJ.
-     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V: ratio 0.242, fixed part
+     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V: ratio 0.243, fixed part
        0.130 pJ, 25.4 fJ a mispredicted column.
 
 Second review

@@ -66,20 +66,21 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 ## Results
 
 Every figure below comes from schematics with estimated wire loads (nothing is drawn yet), from the CI run of
-2026-12-24 (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row says otherwise.
+2026-12-24 on commit ff95244 (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
+says otherwise.
 "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | read_access: clock to valid DOUT, mispredicted read, far row, 0.9 V | at most 8 ns | 4.40 ns | ss (2.00 to 4.40 ns over the five corners) | met |
-| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.242 (fixed part 0.130 pJ, 25.4 fJ a mispredicted column) | tt | met |
-| energy_ratio_stretch | at most 0.5 (stretch) | 0.242 | tt | met |
+| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.243 (fixed part 0.130 pJ, 25.4 fJ a mispredicted column) | tt | met |
+| energy_ratio_stretch | at most 0.5 (stretch) | 0.243 | tt | met |
 | mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff (least read margin 49 mV at ss) | ss, ff | met |
-| hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | 258 mV (mean 310.1 mV, sigma 12.9 mV, 100 samples) | ff, the worst of the five corners | met |
+| hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | 258.0 mV (signoff's goal figure; mean 310.1 mV, sigma 13.0 mV, 100 samples) | ff, the worst of the five corners | met |
 | leakage: array, per bit, worse data state | at most 2 nA | 1.47 nA | ff | met |
-| image: 16-row image written and read back, errors | 0 | 0 at tt, ss, ff and sf (no wrong read, no DOUT glitch, no PRED error); fs had not ended when this was written | every corner | met at four corners; fs not yet known |
+| image: 16-row image written and read back, errors | 0 | 0 at tt, ff, sf and fs (no wrong read, no DOUT glitch, no PRED error); at ss 1 (a glitch before the first read, from output latches left balanced by the operating point, doc/failures/bench-output-latch-operating-point.rst); at ss after the fix: see below | every corner | see below |
 | function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | met |
-| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 257.1 uW (core 79.2 uW, predictor 177.9 uW) | tt | pending |
+| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 259.0 uW (core 79.2 uW, predictor 179.8 uW) | tt | pending |
 | model_energy: model against transistors | within 15% | no model yet | | pending |
 | logic_bench: predictor RTL self-check, failures | 0 | 0 (547 windows) | Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | met |
@@ -91,12 +92,13 @@ The project's own rows, beside the specification's:
 |---|---|---|---|---|
 | core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 3.59 uA | ff | met |
 | write_release_errors (second review, case 1) | 0 | 0 | every corner | met |
-| write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.20 ns | ss | met |
+| write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.20 ns (0.05 to 0.20 ns) | ss | met |
 | write_release_margin: written wordline low to latches reopening | at least 0.2 ns | 0.55 ns | ff | met |
 | predictor_gates: gate netlist on the image case, PRED errors (case 3) | 0 | 0 | ss | met |
-| predictor_power_alone: gate netlist on the power stream | at most 85 uW (stretch, the budget) | 174.7 uW | tt | missed |
+| predictor_power_alone: gate netlist on the power stream | at most 85 uW (stretch, the budget) | 176.7 uW | tt | missed |
 | predictor_power_pred: PRED held at 128 on the power stream | 1 | 1 | tt | met |
-| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.77 ns (tt; 5.77 to 9.14 ns at tt, ss, ff, sf); fs not yet known | every corner | met at four corners |
+| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.77 ns (tt; 5.77 to 9.14 ns over the five corners) | every corner | met |
+| energy_reads: every DOUT bit of the energy bench's 8 reads, wrong reads and glitches | 0 | 0 | tt, 0.9 V | met |
 | leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | met |
 
 
@@ -122,27 +124,33 @@ No block has a feedback amplifier or a self-biased circuit, so no stability or s
 
 ### CPU time of the benches
 
-One ngspice run a bench, one thread, as measured with `signoff sim` (user CPU seconds) during this issue's work; the
-figures come from schematics. The whole CI run is timed at the end of the table.
+One ngspice run a bench, one thread, every simulation on the KLU solver. The times are the wall time of each run
+in the CI run of commit ff95244 (8 runs at a time on 8 cores, so close to each run's CPU time); the figures come
+from schematics.
 
-| Bench | What it simulates | Runs in CI | CPU a run |
+| Bench | What it simulates | Runs in CI | Time a run |
 |---|---|---|---|
 | logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s |
-| predictor_power | the predictor's gates alone, 39 cycles at 100 MHz | tt | 800 s |
-| predictor_gates | the predictor's gates alone, the image case's 35 cycles | ss | 1198 s |
-| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | under 1 s a sample |
-| column_mc | one column slice with control and decoder, 6 cycles | 200 samples at ss and at ff | 50 s (ss), 37 s (ff) a sample |
-| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners | 26 s (ss) |
-| access | the core, 7 cycles | 5 corners at 0.9 V | 293 s (tt), 304 s (ss) |
-| energy | the core, 19 cycles | tt at 0.9 V | 696 s |
-| leakage | the array alone, two states | ff | 20 s |
-| leakage_core | two whole cores written and left idle, 17 cycles | ff | 1294 s |
-| image | the core with the predictor's RTL through d_cosim, 35 cycles | 5 corners | 1485 s (tt), 1591 s (ss), 1589 s (sf), 1813 s (ff); at fs over 4700 s (not ended when this was written) |
-| power | the whole macro with the predictor's gates, 39 cycles | tt | about 45 minutes with KLU in the CI run (over 4247 s with the default solver, stopped by its 75-minute limit) |
+| predictor_power | the predictor's gates alone, 23 cycles at 100 MHz | tt | 568 s |
+| predictor_gates | the predictor's gates alone, the image case's 35 cycles | ss | 727 s |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | about 0.4 s a sample (184 s in all) |
+| column_mc | one column slice with control and decoder, 6 cycles | 200 samples at ss and at ff | 51 s (ss), 45 s (ff) a sample on average; 19213 s in all |
+| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners | 24 to 33 s |
+| access | the core, 7 cycles | 5 corners at 0.9 V | 214 to 248 s |
+| energy | the core, 19 cycles | tt at 0.9 V | 660 s |
+| leakage | the array alone, two states | ff | 17 s |
+| leakage_core | two whole cores written and left idle, 17 cycles | ff | 989 s |
+| image | the core with the predictor's RTL through d_cosim, 35 cycles | 5 corners | 1217 to 1300 s |
+| power | the whole macro with the predictor's gates, 23 cycles (the 16 words preloaded by `.ic`) | tt | 1769 s |
 
-The image and power benches are far over what CI's 30 minutes allow (R7): the image bench already runs the predictor
-as RTL, and the power bench must keep the gate netlist. The whole CI run of 2026-12-24 (clean clone, started 01:45 UTC) had not ended after two hours when this was
-written: all else had finished, with the image run at fs still going past 79 CPU minutes.
+The whole CI run of commit ff95244 on a clean clone took 74 minutes (07:10 to 08:25 UTC, 8 cores): the 400
+column_mc samples fill every core for the first 44 minutes, and the power run (about 30 minutes), which starts
+after them, ends the run. That is more than twice what CI aims at (30 minutes, R7): the image bench already runs
+the predictor as RTL and still takes about 21 minutes a corner, the power bench must keep the gate netlist, and
+the mismatch rows fix column_mc at 200 samples a corner. Two changes brought the run down from over two hours:
+KLU for every bench (the image operating point at fs had fallen through to source stepping on the default solver,
+doc/failures/bench-image-fs-operating-point.rst) and the power stream's words preloaded instead of written (39
+cycles down to 23).
 
 
 ## Layout of the project
