@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again when a second set of cases came in. Each row gives
 the failing case in short, its severity, what the design does about it, and the test or run that covers it with
-its latest result. The results name the run that made them (see the README's table of runs); all of them come
+its latest result. "CI run" is the CI run of commit 427ec70 (see the README's results); all of them come
 from schematics with estimated wire loads, since nothing is drawn yet.
 
 First review
@@ -37,9 +37,10 @@ First review
      - access measures the last DOUT crossing after a previous DOUT equal to the pred word and to its complement
        (moved_bits counts bits that move when they must hold); image and power count every read with more than
        one DOUT transition as an error. CI run, schematic: access 2.00 to 4.40 ns over the five corners at 0.9 V,
-       no wrong or moved bit; image counted no glitch at tt, ff, sf and fs, nor power at tt, nor energy at tt
-       (every DOUT bit of its 8 reads). Image at ss counted one glitch before the first read, from output
-       latches that the operating point left balanced; the bench now sets them (see the README's image row).
+       no wrong or moved bit; image counted no glitch at any of the five corners, nor power at tt, nor energy
+       at tt (every DOUT bit of its 8 reads). The CI run of ff95244 had counted one glitch in image at ss,
+       before the first read, from output latches that the operating point left balanced; the bench now sets
+       them (doc/failures/bench-output-latch-operating-point.rst).
    * - R3
      - The write driver let go at the falling edge while the far WWL was still high, so the cell saw a read
        disturb on new data.
@@ -77,9 +78,11 @@ First review
      - column_mc is a one-column slice of at most 6 cycles; the image bench runs the predictor's RTL through
        d_cosim, because the gate-level predictor took far longer than its budget; power keeps the gate netlist.
      - The README lists the time of each bench's runs and of the whole CI run. Still open in practice: with
-       KLU on every bench and the power stream's words preloaded, the CI run of commit ff95244 took 74 minutes
-       on 8 cores (image about 21 minutes a corner, power about 30 minutes, column_mc 400 samples of 45 to 51 s),
-       more than twice the 30 minutes that CI aims at.
+       KLU on every bench and the power stream's words preloaded, the CI run of commit 427ec70 took 81 minutes
+       on 8 cores (image about 21 minutes a corner, power about 31 minutes, column_mc 400 samples of 46 to 60 s
+       on average, about 34,500 s of runs in all), more than twice the 30 minutes that CI aims at, and a
+       machine with 2 cores would pass CI's two hours.
+
    * - R8
      - The fixed part of a read may reach 0.4 pJ, which puts the energy ratio near its limit.
      - minor

@@ -66,8 +66,8 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 ## Results
 
 Every figure below comes from schematics with estimated wire loads (nothing is drawn yet), from the CI run of
-2026-12-24 on commit ff95244 (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
-says otherwise.
+2026-12-24 on commit 427ec70 (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
+says otherwise. Every figure of that run equals the one of the CI run of commit ff95244 but the image bench's at ss.
 "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Where | Status |
@@ -78,7 +78,7 @@ says otherwise.
 | mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff (least read margin 49 mV at ss) | ss, ff | met |
 | hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | 258.0 mV (signoff's goal figure; mean 310.1 mV, sigma 13.0 mV, 100 samples) | ff, the worst of the five corners | met |
 | leakage: array, per bit, worse data state | at most 2 nA | 1.47 nA | ff | met |
-| image: 16-row image written and read back, errors | 0 | 0 at tt, ff, sf and fs (no wrong read, no DOUT glitch, no PRED error); at ss 1 (a glitch before the first read, from output latches left balanced by the operating point, doc/failures/bench-output-latch-operating-point.rst); at ss after the fix: see below | every corner | see below |
+| image: 16-row image written and read back, errors | 0 | 0 at every corner (no wrong read, no DOUT glitch, no PRED error); the CI run of ff95244 had counted 1 at ss, a glitch before the first read from output latches that the operating point left balanced, now set by the bench (doc/failures/bench-output-latch-operating-point.rst) | every corner | met |
 | function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | met |
 | power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 259.0 uW (core 79.2 uW, predictor 179.8 uW) | tt | pending |
 | model_energy: model against transistors | within 15% | no model yet | | pending |
@@ -97,7 +97,7 @@ The project's own rows, beside the specification's:
 | predictor_gates: gate netlist on the image case, PRED errors (case 3) | 0 | 0 | ss | met |
 | predictor_power_alone: gate netlist on the power stream | at most 85 uW (stretch, the budget) | 176.7 uW | tt | missed |
 | predictor_power_pred: PRED held at 128 on the power stream | 1 | 1 | tt | met |
-| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.77 ns (tt; 5.77 to 9.14 ns over the five corners) | every corner | met |
+| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.77 ns (tt; 5.77 to 9.14 ns over the five corners, 7.86 ns at ss) | every corner | met |
 | energy_reads: every DOUT bit of the energy bench's 8 reads, wrong reads and glitches | 0 | 0 | tt, 0.9 V | met |
 | leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | met |
 
@@ -125,32 +125,37 @@ No block has a feedback amplifier or a self-biased circuit, so no stability or s
 ### CPU time of the benches
 
 One ngspice run a bench, one thread, every simulation on the KLU solver. The times are the wall time of each run
-in the CI run of commit ff95244 (8 runs at a time on 8 cores, so close to each run's CPU time); the figures come
-from schematics.
+(from its deck's and log's file times) in the CI run of commit 427ec70 (8 runs at a time on 8 cores, so close to
+each run's CPU time); the figures come from schematics.
 
 | Bench | What it simulates | Runs in CI | Time a run |
 |---|---|---|---|
 | logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s |
-| predictor_power | the predictor's gates alone, 23 cycles at 100 MHz | tt | 568 s |
-| predictor_gates | the predictor's gates alone, the image case's 35 cycles | ss | 727 s |
-| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | about 0.4 s a sample (184 s in all) |
-| column_mc | one column slice with control and decoder, 6 cycles | 200 samples at ss and at ff | 51 s (ss), 45 s (ff) a sample on average; 19213 s in all |
-| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners | 24 to 33 s |
-| access | the core, 7 cycles | 5 corners at 0.9 V | 214 to 248 s |
-| energy | the core, 19 cycles | tt at 0.9 V | 660 s |
-| leakage | the array alone, two states | ff | 17 s |
-| leakage_core | two whole cores written and left idle, 17 cycles | ff | 989 s |
-| image | the core with the predictor's RTL through d_cosim, 35 cycles | 5 corners | 1217 to 1300 s |
-| power | the whole macro with the predictor's gates, 23 cycles (the 16 words preloaded by `.ic`) | tt | 1769 s |
+| predictor_power | the predictor's gates alone, 23 cycles at 100 MHz | tt | 579 s |
+| predictor_gates | the predictor's gates alone, the image case's 35 cycles | ss | 779 s |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | about 0.4 s a sample (195 s in all) |
+| column_mc | one column slice with control and decoder, 6 cycles | 200 samples at ss and at ff | 60 s (ss), 46 s (ff) a sample on average; 21104 s in all |
+| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners | 21 to 27 s |
+| access | the core, 7 cycles | 5 corners at 0.9 V | 300 to 339 s |
+| energy | the core, 19 cycles | tt at 0.9 V | 798 s |
+| leakage | the array alone, two states | ff | 18 s |
+| leakage_core | two whole cores written and left idle, 17 cycles | ff | 1042 s |
+| image | the core with the predictor's RTL through d_cosim, 35 cycles | 5 corners | 1222 to 1339 s |
+| power | the whole macro with the predictor's gates, 23 cycles (the 16 words preloaded by `.ic`) | tt | 1861 s |
 
-The whole CI run of commit ff95244 on a clean clone took 74 minutes (07:10 to 08:25 UTC, 8 cores): the 400
-column_mc samples fill every core for the first 44 minutes, and the power run (about 30 minutes), which starts
-after them, ends the run. That is more than twice what CI aims at (30 minutes, R7): the image bench already runs
-the predictor as RTL and still takes about 21 minutes a corner, the power bench must keep the gate netlist, and
-the mismatch rows fix column_mc at 200 samples a corner. Two changes brought the run down from over two hours:
-KLU for every bench (the image operating point at fs had fallen through to source stepping on the default solver,
-doc/failures/bench-image-fs-operating-point.rst) and the power stream's words preloaded instead of written (39
-cycles down to 23).
+The whole CI run of commit 427ec70 on a clean clone took 81 minutes (09:25 to 10:46 UTC on 2026-12-24, 8 cores,
+rc 0, SIGNOFF OPEN): the 400 column_mc samples fill every core until about 50 minutes in, and the power run
+(about 31 minutes), which starts after them, ends the run. The runs add up to about 34,500 s (column_mc 21,104 s
+of it), so the run is bound by cores: on a machine with 2 cores it would take over four hours, past CI's two.
+That is more than twice what CI aims at even on 8 cores (30 minutes, R7): the image bench already runs the
+predictor as RTL and still takes about 21 minutes a corner, the power bench must keep the gate netlist, and the
+mismatch rows fix column_mc at 200 samples a corner. One column_mc sample at ss, run by hand with time steps of
+up to 0.2, 0.5 and 1 ns instead of 0.1 ns, took 40 to 43 s against 44 s: the time goes into evaluating its
+1056 transistors at each Newton iteration, not into the number of time points, so a shorter column_mc needs
+fewer devices (a decoder slice of the selected row and one unselected row) or fewer cycles; neither is built
+yet. Two changes brought the run down from over two hours: KLU for every bench (the image operating point at fs
+had fallen through to source stepping on the default solver, doc/failures/bench-image-fs-operating-point.rst)
+and the power stream's words preloaded instead of written (39 cycles down to 23).
 
 
 ## Layout of the project
