@@ -109,10 +109,10 @@ def judge(case, waves, vdd, held_pred=False):
                 read_errors += 1
         if not held_pred and index > 0 and bus(waves, time, "pred", 8, before[index], level) != expected.pred[index]:
             pred_errors += 1
-    figures = {"read_errors": read_errors, "glitch_reads": glitch_reads, "pred_errors": pred_errors,
-               "errors": read_errors + glitch_reads + pred_errors}
-    if held_pred:
-        del figures["pred_errors"]
+    figures = {"read_errors": read_errors, "glitch_reads": glitch_reads}
+    if not held_pred:
+        figures["pred_errors"] = pred_errors
+    figures["errors"] = sum(figures.values())
     if "rwl0" in waves and "pl0" in waves:
         margin = pred_margin(waves, time, level)
         if margin is not None:

@@ -226,6 +226,10 @@ def test_held_pred_judges_reads_without_pred_columns(tmp_path):
     assert code == 0 and figures["read_errors"] == 1 and figures["errors"] == 1
     code, figures = run(SMALL, core_waves(glitch=(4, 0)), tmp_path, "--held-pred")
     assert code == 0 and figures["glitch_reads"] == 1 and figures["errors"] == 1
-    # without the flag the same waveforms lack pred0 and must fail
+    # without the flag the same waveforms lack pred0 and must fail; with it, a missing DOUT bit must fail
     code, figures = run(SMALL, core_waves(), tmp_path)
+    assert code != 0 and not figures
+    waves = core_waves()
+    del waves["dout3"]
+    code, figures = run(SMALL, waves, tmp_path, "--held-pred")
     assert code != 0 and not figures

@@ -67,7 +67,8 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 
 Every figure below comes from schematics with estimated wire loads (nothing is drawn yet), from the CI run of
 2026-12-24 on commit 427ec70 (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
-says otherwise. Every figure of that run equals the one of the CI run of commit ff95244 but the image bench's at ss.
+says otherwise. Every figure of that run equals, to the digits given here, the one of the CI run of commit ff95244 but the image
+bench's at ss.
 "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Where | Status |
@@ -133,7 +134,7 @@ each run's CPU time); the figures come from schematics.
 | logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s |
 | predictor_power | the predictor's gates alone, 23 cycles at 100 MHz | tt | 579 s |
 | predictor_gates | the predictor's gates alone, the image case's 35 cycles | ss | 779 s |
-| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | about 0.4 s a sample (195 s in all) |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | about 0.4 s a sample (196 s in all) |
 | column_mc | one column slice with control and decoder, 6 cycles | 200 samples at ss and at ff | 60 s (ss), 46 s (ff) a sample on average; 21104 s in all |
 | write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners | 21 to 27 s |
 | access | the core, 7 cycles | 5 corners at 0.9 V | 300 to 339 s |
