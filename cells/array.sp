@@ -1,19 +1,7 @@
 * 16 x 16 bitcell array with its replica column
+* Typed out by `python3 cells/array.py cells/array.sp`; do not edit.
 .include bitcell.sp
-
-* Replica cell: a bitcell read stack whose data gate is tied high and whose
-* footer is VSS, so it discharges RBLR whenever its row is read. The other
-* gates on RWL and WWL are dummies with drain and source on VSS, so each
-* wordline sees the load of one more real cell and no node floats.
-.subckt replica WWL RWL RBLR VDDC VSS
-XMword RBLR RWL N0 VSS sg13_lv_nmos w=0.2u l=0.13u $ as the bitcell read stack
-XMdata N0 VDDC VSS VSS sg13_lv_nmos w=0.2u l=0.26u $ twice the length: a slower stack, so that the strobe waits for the slow cells under mismatch
-
-* wordline load
-XMword_load VSS RWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ second read wordline gate
-XMaccess_load_q VSS WWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ write access gate
-XMaccess_load_qb VSS WWL VSS VSS sg13_lv_nmos w=0.2u l=0.13u $ write access gate
-.ends replica
+.include replica.sp
 
 .subckt array
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15

@@ -155,10 +155,10 @@ XMwn VSS WWLR VSS VSS sg13_lv_nmos w=1.0u l=0.35u
 XMwp VDD WWLR VDD VDD sg13_lv_pmos w=1.0u l=0.35u
 .ends control_wwl_load
 
+* The 16 data latches are control_data below, which the core places beside this block
+* on the two gate lines DGATE and DGATEB.
 .subckt control CLK RE WE A0 A1 A2 A3
-+ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ RBLR AL0 AL1 AL2 AL3
-+ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ RBLR AL0 AL1 AL2 AL3 DGATE DGATEB
 + RD_EN WR_EN WD_EN PCHG_N LAT_EN LAT_ENB VDD VSS
 
 * CLK goes straight to the first gate of each path, six gate inputs in all,
@@ -173,8 +173,8 @@ xopenb open openb VDD VSS control_inv2
 * (doc/failures/control-data-latch-hold.rst).
 xidle RD_EN wd_late idle VDD VSS control_nor2
 xdwait idle WE dwait VDD VSS control_nand2
-xdgate CLK dwait dgate VDD VSS control_dgate
-xdgatei dgate dgateb VDD VSS control_dgateb
+xdgate CLK dwait DGATE VDD VSS control_dgate
+xdgatei DGATE DGATEB VDD VSS control_dgateb
 
 * address and command latches
 xla0 A0 open openb AL0 al0b VDD VSS control_latch
@@ -183,24 +183,6 @@ xla2 A2 open openb AL2 al2b VDD VSS control_latch
 xla3 A3 open openb AL3 al3b VDD VSS control_latch
 xlre RE open openb re_q re_qb VDD VSS control_latch
 xlwe WE open openb we_q we_qb VDD VSS control_latch
-
-* data latches
-xld0 DIN0 dgate dgateb DL0 dl0b VDD VSS control_latch
-xld1 DIN1 dgate dgateb DL1 dl1b VDD VSS control_latch
-xld2 DIN2 dgate dgateb DL2 dl2b VDD VSS control_latch
-xld3 DIN3 dgate dgateb DL3 dl3b VDD VSS control_latch
-xld4 DIN4 dgate dgateb DL4 dl4b VDD VSS control_latch
-xld5 DIN5 dgate dgateb DL5 dl5b VDD VSS control_latch
-xld6 DIN6 dgate dgateb DL6 dl6b VDD VSS control_latch
-xld7 DIN7 dgate dgateb DL7 dl7b VDD VSS control_latch
-xld8 DIN8 dgate dgateb DL8 dl8b VDD VSS control_latch
-xld9 DIN9 dgate dgateb DL9 dl9b VDD VSS control_latch
-xld10 DIN10 dgate dgateb DL10 dl10b VDD VSS control_latch
-xld11 DIN11 dgate dgateb DL11 dl11b VDD VSS control_latch
-xld12 DIN12 dgate dgateb DL12 dl12b VDD VSS control_latch
-xld13 DIN13 dgate dgateb DL13 dl13b VDD VSS control_latch
-xld14 DIN14 dgate dgateb DL14 dl14b VDD VSS control_latch
-xld15 DIN15 dgate dgateb DL15 dl15b VDD VSS control_latch
 
 * read enable: write wins, ended by the strobe
 xread re_q we_qb readb VDD VSS control_nand2
@@ -239,9 +221,9 @@ XMpcp PCHG_N pchg VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 XMrpc RBLR PCHG_N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * replica column detector and strobe delay
-* The margin over slow columns under mismatch is the replica's slower stack (cells/array.sp) and this delay,
-* four inverters after the detector. The 200-sample runs of column_mc judge it: no failure at ss or ff, least
-* read margin 49 mV at ss (CI run of 2026-12-24, schematic).
+* The margin over slow columns under mismatch is the replica's slower stack (cells/replica.sp) and this delay,
+* four inverters after the detector. The 200-sample runs of column_mc judge it, with the miss and hit margins
+* held to 100 mV (doc/failures/column-read-margin.rst).
 xdet RBLR det VDD VSS control_inv2
 xsd1 det sd1 VDD VSS control_inv
 xsd2 sd1 sd2 VDD VSS control_inv
@@ -263,3 +245,26 @@ XMlep LAT_EN lat_b VDD VDD sg13_lv_pmos w=0.9u l=0.13u
 XMlbn LAT_ENB lat VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMlbp LAT_ENB lat VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 .ends control
+
+* data latches: transparent while DGATE is high, in the low phase of a write
+.subckt control_data DGATE DGATEB
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ VDD VSS
+xld0 DIN0 DGATE DGATEB DL0 dl0b VDD VSS control_latch
+xld1 DIN1 DGATE DGATEB DL1 dl1b VDD VSS control_latch
+xld2 DIN2 DGATE DGATEB DL2 dl2b VDD VSS control_latch
+xld3 DIN3 DGATE DGATEB DL3 dl3b VDD VSS control_latch
+xld4 DIN4 DGATE DGATEB DL4 dl4b VDD VSS control_latch
+xld5 DIN5 DGATE DGATEB DL5 dl5b VDD VSS control_latch
+xld6 DIN6 DGATE DGATEB DL6 dl6b VDD VSS control_latch
+xld7 DIN7 DGATE DGATEB DL7 dl7b VDD VSS control_latch
+xld8 DIN8 DGATE DGATEB DL8 dl8b VDD VSS control_latch
+xld9 DIN9 DGATE DGATEB DL9 dl9b VDD VSS control_latch
+xld10 DIN10 DGATE DGATEB DL10 dl10b VDD VSS control_latch
+xld11 DIN11 DGATE DGATEB DL11 dl11b VDD VSS control_latch
+xld12 DIN12 DGATE DGATEB DL12 dl12b VDD VSS control_latch
+xld13 DIN13 DGATE DGATEB DL13 dl13b VDD VSS control_latch
+xld14 DIN14 DGATE DGATEB DL14 dl14b VDD VSS control_latch
+xld15 DIN15 DGATE DGATEB DL15 dl15b VDD VSS control_latch
+.ends control_data

@@ -17,10 +17,12 @@
 
 * control and row decoder
 xcontrol CLK RE WE A0 A1 A2 A3
-+ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ RBLR AL0 AL1 AL2 AL3
-+ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ RBLR AL0 AL1 AL2 AL3 DGATE DGATEB
 + RD_EN WR_EN WD_EN PCHG_N LAT_EN LAT_ENB VDD VSS control
+xdata DGATE DGATEB
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ VDD VSS control_data
 xdecoder AL0 AL1 AL2 AL3 RD_EN WR_EN
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15

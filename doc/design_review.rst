@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again when a second set of cases came in. Each row gives
 the failing case in short, its severity, what the design does about it, and the test or run that covers it with
-its latest result. "CI run" is the CI run of commit 427ec70 (see the README's results); all of them come
+its latest result. "CI run" is the CI run of commit 6f64f6b (see the README's results); all of them come
 from schematics with estimated wire loads, since nothing is drawn yet.
 
 First review
@@ -24,11 +24,11 @@ First review
      - serious
      - Sum starting at 2^N (no rounding adder), clock gates on the sum and count (read flag), PRED (window end)
        and NSEL (window start), read enable on the predecoders only, self-timed RWL.
-     - The power bench prints power_uw, core_uw and predictor_uw apart at N = 4 with a fixed 50% stream; the
-       predictor_power bench measures the gate netlist alone: 176.7 uW at tt, against a budget of 85 uW (CI run,
-       schematic). The power row is missed and pending; three attempts at the predictor are recorded in
-       doc/failures/predictor-power.rst. The whole macro: 259.0 uW, of which the core 79.2 uW and the predictor
-       179.8 uW (power bench, tt, CI run, schematic), with no read, glitch or PRED error (function_typical met).
+     - The power bench prints power_uw, core_uw and predictor_uw (the generator's own supply inside the macro)
+       apart at N = 4 with a fixed 50% stream, over one whole window of 16 reads. CI run, tt, schematic:
+       259.5 uW, of which the core 79.8 uW and the generator 179.7 uW, with no read, glitch or PRED error (function_typical met). The power row is missed and
+       pending, and the generator takes twice its 85 uW budget; three attempts at the generator are recorded in
+       doc/failures/predictor-power.rst.
    * - R2
      - A transparent output latch shows pred first and the stored bit later, so DOUT glitches and a first-crossing
        access time reads far too short.
@@ -36,7 +36,7 @@ First review
      - The replica column's strobe opens the output latch once, after the slowest column has tripped.
      - access measures the last DOUT crossing after a previous DOUT equal to the pred word and to its complement
        (moved_bits counts bits that move when they must hold); image and power count every read with more than
-       one DOUT transition as an error. CI run, schematic: access 2.00 to 4.40 ns over the five corners at 0.9 V,
+       one DOUT transition as an error. CI run, schematic: access 2.44 to 5.15 ns over the five corners at 0.9 V,
        no wrong or moved bit; image counted no glitch at any of the five corners, nor power at tt, nor energy
        at tt (every DOUT bit of its 8 reads). The CI run of ff95244 had counted one glitch in image at ss,
        before the first read, from output latches that the operating point left balanced; the bench now sets
@@ -48,8 +48,8 @@ First review
      - Inputs latched at the rising edge; the write driver has its own enable, held until a replica of the write
        wordline path shows the wordline low.
      - column_mc writes both values into the far cell through the real control and decoder and judges the stored
-       nodes at the next rising edge, 200 samples at ss and ff: no failure in either (least read margin 49 mV at
-       ss, 422 mV at ff; CI run, schematic). The image bench holds inputs only for the stated hold time, and
+       nodes at the next rising edge, 200 samples at ss and ff: no failure in either (least read margin 203.2 mV at
+       ss, 589.3 mV at ff; CI run, schematic; 49 mV at ss in the first cut). The image bench holds inputs only for the stated hold time, and
        write_release (second review, case 1) writes three rows in a row at every corner.
    * - R4
      - The adder had half a cycle after a slow DOUT, and a wrong predictor passes every read-back row.
@@ -63,32 +63,29 @@ First review
      - minor
      - PRED loads on the falling edge after the window ends, when the self-timed RWL has ended.
      - The image bench's N = 0 pass prints pred_margin_ns, the least time from a read wordline falling to a pred
-       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.77 to 9.14 ns over the five corners
-       (5.92 ns at fs).
+       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.47 to 8.63 ns over the five corners
+       (5.47 ns at tt).
    * - R6
      - Leakage taken from the macro's VDD counts the periphery.
      - minor
      - The array's cell supply is a pin of its own; the array is measured alone with its lines held at the
        precharged and idle levels.
      - leakage prints the array per bit (the row) and leakage_core the whole core, each in both data states
-       with the states checked. CI run at ff: 1.47 nA a bit for the array, 3.59 uA for the whole core.
+       with the states checked. CI run at ff: 1.52 nA a bit for the array, 1.38 uA for the whole core.
    * - R7
      - The transistor-level benches overrun CI's time.
      - serious for CI
      - column_mc is a one-column slice of at most 6 cycles; the image bench runs the predictor's RTL through
        d_cosim, because the gate-level predictor took far longer than its budget; power keeps the gate netlist.
-     - The README lists the time of each bench's runs and of the whole CI run. Still open in practice: with
-       KLU on every bench and the power stream's words preloaded, the CI run of commit 427ec70 took 81 minutes
-       on 8 cores (image about 21 minutes a corner, power about 31 minutes, column_mc 400 samples of 46 to 60 s
-       on average, about 34,500 s of runs in all), more than twice the 30 minutes that CI aims at, and a
-       machine with 2 cores would pass CI's two hours.
+     - The README lists the time of each bench's runs and of the whole CI run. The first cut's CI took 81 minutes
+       on 8 cores; the cuts of R9 brought it to 57 minutes, still over the 45 allowed.
 
    * - R8
      - The fixed part of a read may reach 0.4 pJ, which puts the energy ratio near its limit.
      - minor
      - Fixed part budgeted at 0.20 pJ.
-     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V: ratio 0.243, fixed part
-       0.130 pJ, 25.4 fJ a mispredicted column.
+     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V: ratio 0.238, fixed part
+       0.128 pJ, 25.7 fJ a mispredicted column.
 
 Second review
 -------------
@@ -129,8 +126,7 @@ Second review
        so PRED moves during the run.
      - image and power count pred_errors. The image bench runs the predictor's RTL through d_cosim, so the
        gate netlist runs alone in predictor_gates on the image case's reads, with PRED checked against the window
-       average at ss (0.9 V, 0 C, the gates at their slowest; not run at the other corners), in predictor_power at
-       tt, and inside the power bench at tt.
+       average at ss (0.9 V, 0 C, the gates at their slowest; not run at the other corners), and inside the power bench at tt.
    * - 4
      - The adder does not have a whole cycle; a flow constrained with DOUT at the clock edge reports false slack.
      - serious
@@ -142,3 +138,78 @@ Second review
      - serious
      - The PRED register is clocked only at a window end and NSEL only at a window start.
      - Not built yet: a power run at N = 0 is pending.
+
+Review of the first cut (R9 to R17)
+-----------------------------------
+
+A reviewer read the specification, the revised plan and the first cut's measured figures, and worked cases through
+them. "CI run" below is the CI run named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test and latest result
+   * - R9
+     - The CPU budget did not add up: at 45 to 57 ms of CPU a device and run, a column_mc slice of about 680
+       devices takes 30 to 39 s a sample, and the image run cannot fall much below 1,100 s.
+     - serious
+     - Benches cut by devices and cycles, never by tolerance: column_mc is a slice of 526 devices (the selected
+       cell whole, the other cells of the column as their read stacks and write access devices, one data latch,
+       the selected row's decoder path); access and energy preload their words; leakage_core preloads its
+       states and runs 15 ns idle; predictor_power is folded into power; predictor_gates runs 20 cycles.
+     - One slice sample timed before the 400 were run, and the slice compared with the whole column
+       (doc/column-slice.rst). The README's bench table gives each bench's runs and CPU time and the whole CI
+       run's wall time: 57 minutes on 8 cores, against the 45 allowed and the aim of 30: not met (the runs add up to about 22,700 s). Two runs still exceed 15 minutes
+       (image and power, pending as run_time).
+   * - R10
+     - Preloads of inner cell nodes through the core stop working once the array is extracted.
+     - serious
+     - Benches that set cell states will instantiate the array at their top level beside the periphery, or write
+       their words.
+     - Not built yet: nothing is drawn. Today leakage preloads a top-level array; access, energy, power and
+       leakage_core preload through the core.
+   * - R11
+     - Power at N = 0 was never budgeted and may not fit.
+     - serious
+     - A power run of its own at N = 0, the worse of the two judged.
+     - Not built yet (pending power_n0).
+   * - R12
+     - Stopping the read bitline swing nearer the trip breaks the mismatch margin (49 mV at ss in the first cut).
+     - serious
+     - The strobe is not moved earlier. It is now later: the replica's data device is six times the cell's
+       length, which restored the margin (doc/failures/column-read-margin.rst).
+     - column_mc reruns at ss and at ff, 200 samples each, with the least miss margin and hit margin held to
+       100 mV by project rows miss_margin and hit_margin. CI run: no failure; least miss margin 203.2 mV at ss and 626.5 mV at ff, least hit margin 563.7 mV and 589.3 mV. Read access at 0.9 V ss
+       5.15 ns, within the plan's 5.5 ns.
+   * - R13
+     - A model without a DOUT term would miss the core by over 20% on a stream of distinct words.
+     - serious
+     - The model gets a DOUT term from its own output-stage deck.
+     - Not built yet (pending model).
+   * - R14
+     - Dummy cells drawn as working cells break LVS or draw current from a balanced latch.
+     - minor
+     - Every dummy device has all its terminals on one rail.
+     - Not built yet: nothing is drawn.
+   * - R15
+     - With the wires extracted, column_mc's wordlines lose part of their load.
+     - minor
+     - column_mc will read the extracted capacitance of its wordlines and column lines.
+     - Not built yet: nothing is drawn.
+   * - R16
+     - The array's analog configuration had no locked limits.
+     - minor
+     - signoff/annpred_array.toml includes the locked array limits and holds the array alone, with the bench
+       array_leakage.
+     - CI run: the row met on the schematic (1.52 nA a bit at ff); its extracted item stays pending until
+       the array is drawn.
+   * - R17
+     - The power table's first-cut column took the generator's figure from its own bench.
+     - minor
+     - The figure is the generator's share inside the macro; the power bench prints it beside the core's.
+     - power prints core_uw and predictor_uw. CI run at tt: 259.5 uW, of which the core 79.8 uW and the generator 179.7 uW.

@@ -20,7 +20,7 @@ vcell vddc 0 {vdd}
 vbench vbench 0 {vdd}
 
 * inputs
-.include image_stimulus.inc
+.include stimulus/image.inc
 vstim_clk stim_clk 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 xbuf_clk CLK stim_clk vbench 0 sg13g2_buf_2
 
@@ -57,7 +57,7 @@ xbuf_pred6 PRED6 rtl_pred6 vdd 0 sg13g2_buf_2
 xbuf_pred7 PRED7 rtl_pred7 vdd 0 sg13g2_buf_2
 
 * output loads
-.include output_loads.inc
+.include stimulus/output_loads.inc
 
 * Output latches start holding DOUT = 0 (latchb high drives DOUT low). Without a state the operating point at ss
 * put every output latch at its balanced point (latch = latchb = 0.44 V, DOUT at 0.83 V), and bits 7 and 15

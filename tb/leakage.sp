@@ -20,7 +20,7 @@ xarray0
 + lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0 lines0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + lines0 cell0 0 array
-.include leakage_array0.inc
+.include stimulus/leakage_array0.inc
 
 * array, cells at 1, predictor at 0: RBL0 stacks leak into PRED
 vlines1 lines1 0 {vdd}
@@ -35,7 +35,7 @@ xarray1
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1 lines1
 + lines1 cell1 0 array
-.include leakage_array1.inc
+.include stimulus/leakage_array1.inc
 
 .tran 0.1n 6n
 

@@ -2,10 +2,14 @@
 * The macro with its three rails apart: periphery, cell array and predictor, each from its own source at {vdd}.
 * Every input goes through sg13g2_buf_2 from a bench supply; each DOUT and PRED drives an sg13g2_inv_1 and 5 fF.
 * The 16 words are the cells' initial states (.ic, held through the operating point); the bench resets the
-* predictor (cycle 0) and reads (cycles 1 to 20). The power is the energy of the three rails over 19 steady read
-* cycles, 2 to 20 (each with one read's evaluation, the previous read's bitline recharge and the predictor's add
-* of it). tb/check_reads.py judges the read data, DOUT
-* glitches and PRED against the window average.
+* predictor (cycle 0) and reads (cycles 1 to 18). The power is the energy of the three rails over the 16 steady
+* read cycles 3 to 18, one whole predictor window at N = 4: each of the 16 words once in each of a read's
+* evaluation (cycles 3 to 18), its bitline recharge (in the low phase after it) and the predictor's add of it (on
+* the next rising edge), and the window's one PRED load (the falling edge that ends cycle 17). The bench measured
+* 19 cycles (2 to 20) before, three words twice and the load once in 19, in 23 cycles of run.
+* tb/check_reads.py judges the read data, DOUT glitches and PRED against the window average.
+* It prints core_uw (periphery and cell array), predictor_uw (the generator's own rail, which the gates-alone
+* bench measured before) and their sum, power_uw.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../cells/annpred.sp
@@ -21,7 +25,7 @@ vlogic vddp 0 {vdd}
 vbench vbench 0 {vdd}
 
 * inputs
-.include power_stimulus.inc
+.include stimulus/power.inc
 vstim_clk stim_clk 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 xbuf_clk CLK stim_clk vbench 0 sg13g2_buf_2
 
@@ -33,16 +37,52 @@ xdut CLK RST_N RE WE A0 A1 A2 A3
 + vdd vddc vddp 0 annpred_rails
 
 * output loads
-.include output_loads.inc
+.include stimulus/output_loads.inc
+
+* Latches that the reset cycle does not set start from a defined state, held through the operating point: the
+* output latches at DOUT = 0 (latchb high), the data latches (open only in a write) at DL = 0 (qb high).
+* Left alone, the operating point can put a latch at its balanced point (doc/failures/bench-output-latch-operating-point.rst).
+.ic v(xdut.xcore.xsense0.latch)=0 v(xdut.xcore.xsense0.latchb)={vdd}
+.ic v(xdut.xcore.xsense1.latch)=0 v(xdut.xcore.xsense1.latchb)={vdd}
+.ic v(xdut.xcore.xsense2.latch)=0 v(xdut.xcore.xsense2.latchb)={vdd}
+.ic v(xdut.xcore.xsense3.latch)=0 v(xdut.xcore.xsense3.latchb)={vdd}
+.ic v(xdut.xcore.xsense4.latch)=0 v(xdut.xcore.xsense4.latchb)={vdd}
+.ic v(xdut.xcore.xsense5.latch)=0 v(xdut.xcore.xsense5.latchb)={vdd}
+.ic v(xdut.xcore.xsense6.latch)=0 v(xdut.xcore.xsense6.latchb)={vdd}
+.ic v(xdut.xcore.xsense7.latch)=0 v(xdut.xcore.xsense7.latchb)={vdd}
+.ic v(xdut.xcore.xsense8.latch)=0 v(xdut.xcore.xsense8.latchb)={vdd}
+.ic v(xdut.xcore.xsense9.latch)=0 v(xdut.xcore.xsense9.latchb)={vdd}
+.ic v(xdut.xcore.xsense10.latch)=0 v(xdut.xcore.xsense10.latchb)={vdd}
+.ic v(xdut.xcore.xsense11.latch)=0 v(xdut.xcore.xsense11.latchb)={vdd}
+.ic v(xdut.xcore.xsense12.latch)=0 v(xdut.xcore.xsense12.latchb)={vdd}
+.ic v(xdut.xcore.xsense13.latch)=0 v(xdut.xcore.xsense13.latchb)={vdd}
+.ic v(xdut.xcore.xsense14.latch)=0 v(xdut.xcore.xsense14.latchb)={vdd}
+.ic v(xdut.xcore.xsense15.latch)=0 v(xdut.xcore.xsense15.latchb)={vdd}
+.ic v(xdut.xcore.xdata.xld0.x)=0 v(xdut.xcore.xdata.dl0b)={vdd}
+.ic v(xdut.xcore.xdata.xld1.x)=0 v(xdut.xcore.xdata.dl1b)={vdd}
+.ic v(xdut.xcore.xdata.xld2.x)=0 v(xdut.xcore.xdata.dl2b)={vdd}
+.ic v(xdut.xcore.xdata.xld3.x)=0 v(xdut.xcore.xdata.dl3b)={vdd}
+.ic v(xdut.xcore.xdata.xld4.x)=0 v(xdut.xcore.xdata.dl4b)={vdd}
+.ic v(xdut.xcore.xdata.xld5.x)=0 v(xdut.xcore.xdata.dl5b)={vdd}
+.ic v(xdut.xcore.xdata.xld6.x)=0 v(xdut.xcore.xdata.dl6b)={vdd}
+.ic v(xdut.xcore.xdata.xld7.x)=0 v(xdut.xcore.xdata.dl7b)={vdd}
+.ic v(xdut.xcore.xdata.xld8.x)=0 v(xdut.xcore.xdata.dl8b)={vdd}
+.ic v(xdut.xcore.xdata.xld9.x)=0 v(xdut.xcore.xdata.dl9b)={vdd}
+.ic v(xdut.xcore.xdata.xld10.x)=0 v(xdut.xcore.xdata.dl10b)={vdd}
+.ic v(xdut.xcore.xdata.xld11.x)=0 v(xdut.xcore.xdata.dl11b)={vdd}
+.ic v(xdut.xcore.xdata.xld12.x)=0 v(xdut.xcore.xdata.dl12b)={vdd}
+.ic v(xdut.xcore.xdata.xld13.x)=0 v(xdut.xcore.xdata.dl13b)={vdd}
+.ic v(xdut.xcore.xdata.xld14.x)=0 v(xdut.xcore.xdata.dl14b)={vdd}
+.ic v(xdut.xcore.xdata.xld15.x)=0 v(xdut.xcore.xdata.dl15b)={vdd}
 
 .tran 0.1n {(cycles+0.3)*tclk}
 
-* energy of each rail over cycles 2 to 20
-.meas tran q_core integ i(vcore) from={2*tclk} to={21*tclk}
-.meas tran q_cell integ i(vcell) from={2*tclk} to={21*tclk}
-.meas tran q_logic integ i(vlogic) from={2*tclk} to={21*tclk}
-.meas tran core_uw param='-(q_core + q_cell) * vdd / (19 * tclk) * 1e6'
-.meas tran predictor_uw param='-q_logic * vdd / (19 * tclk) * 1e6'
+* energy of each rail over cycles 3 to 18
+.meas tran q_core integ i(vcore) from={3*tclk} to={19*tclk}
+.meas tran q_cell integ i(vcell) from={3*tclk} to={19*tclk}
+.meas tran q_logic integ i(vlogic) from={3*tclk} to={19*tclk}
+.meas tran core_uw param='-(q_core + q_cell) * vdd / (16 * tclk) * 1e6'
+.meas tran predictor_uw param='-q_logic * vdd / (16 * tclk) * 1e6'
 .meas tran power_uw param='core_uw + predictor_uw'
 
 .control

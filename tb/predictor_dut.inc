@@ -1,7 +1,7 @@
 * The predictor generator's gate netlist on its own supply vddp, as in the macro: CLK through sg13g2_buf_2 from the
 * bench supply, and each PRED bit loaded by the two pred line buffers that it drives in the macro (on the bench
-* supply, their lines left open) and by the pin's next stage (predictor_loads.inc).
-* Shared by tb/predictor_power.sp and tb/predictor_gates.sp.
+* supply, their lines left open) and by the pin's next stage (stimulus/predictor_loads.inc).
+* Used by tb/predictor_gates.sp.
 vstim_clk stim_clk 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 xbuf_clk CLK stim_clk vbench 0 sg13g2_buf_2
 
@@ -25,4 +25,4 @@ xpb12 PRED4 open_pl12 open_plb12 vbench 0 predbuf
 xpb13 PRED5 open_pl13 open_plb13 vbench 0 predbuf
 xpb14 PRED6 open_pl14 open_plb14 vbench 0 predbuf
 xpb15 PRED7 open_pl15 open_plb15 vbench 0 predbuf
-.include predictor_loads.inc
+.include stimulus/predictor_loads.inc

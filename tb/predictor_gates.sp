@@ -1,9 +1,10 @@
 * predictor_gates: the predictor generator's gate netlist alone, taking the image bench's reads
-* The image bench runs the predictor's RTL through d_cosim; this deck runs its gates, at every corner, on the
-* image case's reads at N = 1 and N = 0 (so PRED moves), loaded as in the macro (predictor_dut.inc). RST_N, RE, WE
+* The image bench runs the predictor's RTL through d_cosim; this deck runs its gates on the image case's reads at
+* N = 1 and N = 0 (so PRED moves), after one write (tests/cases/predictor_gates.case: 20 cycles, where the whole
+* image case takes 35), loaded as in the macro (predictor_dut.inc). RST_N, RE, WE
 * and NSEL come through sg13g2_buf_2 from a bench supply at the stated hold time after each rising edge, and DOUT
 * shows each read's word tdout after its rising edge. It writes CLK, DOUT and PRED to predictor_gates.dat, where
-* tb/check_reads.py compares PRED before each rising edge with the window average (pred_errors).
+* tb/measure/check_reads.py compares PRED before each rising edge with the window average (pred_errors).
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../cells/predbuf.sp
@@ -17,7 +18,7 @@
 
 vlogic vddp 0 {vdd}
 vbench vbench 0 {vdd}
-.include predictor_gates_stimulus.inc
+.include stimulus/predictor_gates.inc
 .include predictor_dut.inc
 
 .tran 0.1n {(cycles+0.3)*tclk}

@@ -7,5 +7,5 @@ vsupply supply 0 {vdd}
 xcell 0 0 supply supply supply supply 0 supply supply 0 bitcell
 
 xsnm xcell.q xcell.qb snm_probe
-.include snm_measure.inc
+.include measure/snm_measure.inc
 .end

@@ -61,10 +61,12 @@ xbuf_din15 DIN15 stim_din vbench 0 sg13g2_buf_2
 
 * control, every data input with its own buffer, and the decoder
 xcontrol CLK RE WE A0 A1 A2 A3
-+ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
-+ RBLR AL0 AL1 AL2 AL3
-+ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ RBLR AL0 AL1 AL2 AL3 DGATE DGATEB
 + RD_EN WR_EN WD_EN PCHG_N LAT_EN LAT_ENB vdd 0 control
+xdata DGATE DGATEB
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ vdd 0 control_data
 xdecoder AL0 AL1 AL2 AL3 RD_EN WR_EN
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -98,7 +100,7 @@ XMcols_wden_p vdd WD_EN vdd vdd sg13_lv_pmos w=15u l=0.13u ng=30
 .ic v(xcell3.q)={vdd} v(xcell3.qb)=0 v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)={vdd} v(xcell5.qb)=0
 
 .save v(clk) v(wwl3) v(wwl4) v(wwl5) v(xcontrol.open) v(xcell3.q) v(xcell3.qb) v(xcell4.q) v(xcell4.qb)
-+ v(xcell5.q) v(xcell5.qb) v(xcontrol.dgate) v(xcontrol.dgateb)
++ v(xcell5.q) v(xcell5.qb) v(dgate) v(dgateb)
 .tran 0.1n {4.6*tclk}
 
 * each write's wordline falls after the falling edge; the latches must reopen only after that
@@ -112,8 +114,8 @@ XMcols_wden_p vdd WD_EN vdd vdd sg13_lv_pmos w=15u l=0.13u ng=30
 * both gates of the data latches (dgate and its complement) must be past half supply
 .meas tran t_clk1 when v(clk)='vdd/2' rise=1 from={1.4*tclk}
 .meas tran t_open_fall when v(xcontrol.open)='vdd/2' fall=1 from={1.4*tclk}
-.meas tran t_dgate_fall when v(xcontrol.dgate)='vdd/2' fall=1 from={1.4*tclk}
-.meas tran t_dgateb_rise when v(xcontrol.dgateb)='vdd/2' rise=1 from={1.4*tclk}
+.meas tran t_dgate_fall when v(dgate)='vdd/2' fall=1 from={1.4*tclk}
+.meas tran t_dgateb_rise when v(dgateb)='vdd/2' rise=1 from={1.4*tclk}
 * what the rows hold in the low phase after the last write
 .meas tran row3_q find v(xcell3.q) at={4.4*tclk}
 .meas tran row3_qb find v(xcell3.qb) at={4.4*tclk}

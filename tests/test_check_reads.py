@@ -7,7 +7,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "tb"))
+sys.path.insert(0, os.path.join(ROOT, "tb", "measure"))
 import cases  # noqa: E402
 import check_reads  # noqa: E402
 
@@ -96,7 +96,7 @@ def write(waves, path):
 def run(case_text, waves, tmp_path, *options):
     (tmp_path / "case").write_text(case_text)
     write(waves, tmp_path / "waves")
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "check_reads.py"), str(tmp_path / "case"),
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "measure", "check_reads.py"), str(tmp_path / "case"),
                            str(tmp_path / "waves"), "--vdd", str(VDD), *options], capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     return done.returncode, {name: float(value) for name, value in figures.items()}
@@ -183,7 +183,7 @@ def test_garbled_number_fails(tmp_path):
     text = (tmp_path / "waves").read_text().split("\n")
     text[40] = text[40].replace("e", "x", 1)
     (tmp_path / "waves").write_text("\n".join(text))
-    done = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "check_reads.py"), str(tmp_path / "case"),
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "measure", "check_reads.py"), str(tmp_path / "case"),
                            str(tmp_path / "waves"), "--vdd", str(VDD)], capture_output=True, text=True)
     assert done.returncode != 0 and "errors =" not in done.stdout
 

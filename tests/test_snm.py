@@ -1,4 +1,4 @@
-"""Tests of the hold SNM measure (tb/snm_measure.inc) on ideal latches in ngspice."""
+"""Tests of the hold SNM measure (tb/measure/snm_measure.inc) on ideal latches in ngspice."""
 
 import pathlib
 import re
@@ -52,5 +52,5 @@ def test_bad_input_prints_no_number(deck, tmp_path):
 
 def test_bench_uses_the_same_measure():
     bench = (ROOT / "tb" / "snm.sp").read_text()
-    assert re.search(r"(?m)^\.include snm_measure\.inc\s*$", bench)
+    assert re.search(r"(?m)^\.include measure/snm_measure\.inc\s*$", bench)
     assert re.search(r"(?m)^xsnm xcell\.q xcell\.qb snm_probe\s*$", bench)

@@ -7,7 +7,8 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "tb"))
+sys.path.insert(0, os.path.join(ROOT, "tb", "measure"))
+sys.path.insert(0, os.path.join(ROOT, "tb", "stimulus"))
 import cases  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -51,27 +52,27 @@ def test_inputs_change_at_the_hold_time_and_reset_starts_low():
 def test_garbled_case_fails(tmp_path):
     bad = tmp_path / "bad.case"
     bad.write_text("write 0 12345\n")
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "stimulus.py"), str(bad),
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "stimulus", "stimulus.py"), str(bad),
                              str(tmp_path / "out.inc"), "--pins", "predictor"], capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out.inc").exists()
 
 
 def test_missing_case_fails(tmp_path):
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "stimulus.py"), str(tmp_path / "none.case"),
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "stimulus", "stimulus.py"), str(tmp_path / "none.case"),
                              str(tmp_path / "out.inc")], capture_output=True, text=True)
     assert result.returncode != 0
 
 
 def test_committed_includes_are_what_the_generator_types(tmp_path):
-    """Every include that `make stimulus` types out equals the committed one in tb/."""
+    """Every include that `make stimulus` types out equals the committed one in tb/stimulus/."""
     result = subprocess.run(["make", "-s", "-C", ROOT, "stimulus", f"STIM_DIR={tmp_path}"], capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stderr
     made = sorted(os.listdir(tmp_path))
-    assert len(made) == 11
+    assert len(made) == 12
     for name in made:
-        with open(tmp_path / name) as new, open(os.path.join(ROOT, "tb", name)) as old:
+        with open(tmp_path / name) as new, open(os.path.join(ROOT, "tb", "stimulus", name)) as old:
             assert new.read() == old.read(), name
 
 

@@ -10,5 +10,5 @@ rout_qb drive_qb qb 10k
 
 xcell latch
 xsnm xcell.q xcell.qb snm_probe
-.include ../../../tb/snm_measure.inc
+.include ../../../tb/measure/snm_measure.inc
 .end

@@ -9,5 +9,5 @@ cload_qb qb 0 1f
 
 xcell latch
 xsnm xcell.q xcell.qb snm_probe
-.include ../../../tb/snm_measure.inc
+.include ../../../tb/measure/snm_measure.inc
 .end

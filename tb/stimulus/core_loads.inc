@@ -1,4 +1,4 @@
-* Output loads: typed out by tb/stimulus.py; do not edit
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py --loads --pins core OUT`; do not edit. Output loads
 xload_dout0 next_dout0 DOUT0 vbench 0 sg13g2_inv_1
 cload_dout0 DOUT0 0 5f
 xload_dout1 next_dout1 DOUT1 vbench 0 sg13g2_inv_1

@@ -1,11 +1,11 @@
-* Input sources of power.case: typed out by tb/stimulus.py; do not edit
-vstim_re stim_re 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd} {20.5*tclk+thold} {1*vdd} {20.5*tclk+thold+tedge} {0*vdd})
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/power.case --pins macro --array xdut.xcore.xarray --card .ic OUT`; do not edit. Input sources of power.case
+vstim_re stim_re 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd})
 xbuf_re RE stim_re vbench 0 sg13g2_buf_2
 vstim_we stim_we 0 pwl(0 {0*vdd})
 xbuf_we WE stim_we vbench 0 sg13g2_buf_2
-vstim_a0 stim_a0 0 pwl(0 {0*vdd} {1.5*tclk+thold} {0*vdd} {1.5*tclk+thold+tedge} {1*vdd} {2.5*tclk+thold} {1*vdd} {2.5*tclk+thold+tedge} {0*vdd} {3.5*tclk+thold} {0*vdd} {3.5*tclk+thold+tedge} {1*vdd} {4.5*tclk+thold} {1*vdd} {4.5*tclk+thold+tedge} {0*vdd} {5.5*tclk+thold} {0*vdd} {5.5*tclk+thold+tedge} {1*vdd} {6.5*tclk+thold} {1*vdd} {6.5*tclk+thold+tedge} {0*vdd} {7.5*tclk+thold} {0*vdd} {7.5*tclk+thold+tedge} {1*vdd} {8.5*tclk+thold} {1*vdd} {8.5*tclk+thold+tedge} {0*vdd} {9.5*tclk+thold} {0*vdd} {9.5*tclk+thold+tedge} {1*vdd} {10.5*tclk+thold} {1*vdd} {10.5*tclk+thold+tedge} {0*vdd} {11.5*tclk+thold} {0*vdd} {11.5*tclk+thold+tedge} {1*vdd} {12.5*tclk+thold} {1*vdd} {12.5*tclk+thold+tedge} {0*vdd} {13.5*tclk+thold} {0*vdd} {13.5*tclk+thold+tedge} {1*vdd} {14.5*tclk+thold} {1*vdd} {14.5*tclk+thold+tedge} {0*vdd} {15.5*tclk+thold} {0*vdd} {15.5*tclk+thold+tedge} {1*vdd} {16.5*tclk+thold} {1*vdd} {16.5*tclk+thold+tedge} {0*vdd} {17.5*tclk+thold} {0*vdd} {17.5*tclk+thold+tedge} {1*vdd} {18.5*tclk+thold} {1*vdd} {18.5*tclk+thold+tedge} {0*vdd} {19.5*tclk+thold} {0*vdd} {19.5*tclk+thold+tedge} {1*vdd} {20.5*tclk+thold} {1*vdd} {20.5*tclk+thold+tedge} {0*vdd})
+vstim_a0 stim_a0 0 pwl(0 {0*vdd} {1.5*tclk+thold} {0*vdd} {1.5*tclk+thold+tedge} {1*vdd} {2.5*tclk+thold} {1*vdd} {2.5*tclk+thold+tedge} {0*vdd} {3.5*tclk+thold} {0*vdd} {3.5*tclk+thold+tedge} {1*vdd} {4.5*tclk+thold} {1*vdd} {4.5*tclk+thold+tedge} {0*vdd} {5.5*tclk+thold} {0*vdd} {5.5*tclk+thold+tedge} {1*vdd} {6.5*tclk+thold} {1*vdd} {6.5*tclk+thold+tedge} {0*vdd} {7.5*tclk+thold} {0*vdd} {7.5*tclk+thold+tedge} {1*vdd} {8.5*tclk+thold} {1*vdd} {8.5*tclk+thold+tedge} {0*vdd} {9.5*tclk+thold} {0*vdd} {9.5*tclk+thold+tedge} {1*vdd} {10.5*tclk+thold} {1*vdd} {10.5*tclk+thold+tedge} {0*vdd} {11.5*tclk+thold} {0*vdd} {11.5*tclk+thold+tedge} {1*vdd} {12.5*tclk+thold} {1*vdd} {12.5*tclk+thold+tedge} {0*vdd} {13.5*tclk+thold} {0*vdd} {13.5*tclk+thold+tedge} {1*vdd} {14.5*tclk+thold} {1*vdd} {14.5*tclk+thold+tedge} {0*vdd} {15.5*tclk+thold} {0*vdd} {15.5*tclk+thold+tedge} {1*vdd} {16.5*tclk+thold} {1*vdd} {16.5*tclk+thold+tedge} {0*vdd} {17.5*tclk+thold} {0*vdd} {17.5*tclk+thold+tedge} {1*vdd})
 xbuf_a0 A0 stim_a0 vbench 0 sg13g2_buf_2
-vstim_a1 stim_a1 0 pwl(0 {0*vdd} {2.5*tclk+thold} {0*vdd} {2.5*tclk+thold+tedge} {1*vdd} {4.5*tclk+thold} {1*vdd} {4.5*tclk+thold+tedge} {0*vdd} {6.5*tclk+thold} {0*vdd} {6.5*tclk+thold+tedge} {1*vdd} {8.5*tclk+thold} {1*vdd} {8.5*tclk+thold+tedge} {0*vdd} {10.5*tclk+thold} {0*vdd} {10.5*tclk+thold+tedge} {1*vdd} {12.5*tclk+thold} {1*vdd} {12.5*tclk+thold+tedge} {0*vdd} {14.5*tclk+thold} {0*vdd} {14.5*tclk+thold+tedge} {1*vdd} {16.5*tclk+thold} {1*vdd} {16.5*tclk+thold+tedge} {0*vdd} {18.5*tclk+thold} {0*vdd} {18.5*tclk+thold+tedge} {1*vdd} {20.5*tclk+thold} {1*vdd} {20.5*tclk+thold+tedge} {0*vdd})
+vstim_a1 stim_a1 0 pwl(0 {0*vdd} {2.5*tclk+thold} {0*vdd} {2.5*tclk+thold+tedge} {1*vdd} {4.5*tclk+thold} {1*vdd} {4.5*tclk+thold+tedge} {0*vdd} {6.5*tclk+thold} {0*vdd} {6.5*tclk+thold+tedge} {1*vdd} {8.5*tclk+thold} {1*vdd} {8.5*tclk+thold+tedge} {0*vdd} {10.5*tclk+thold} {0*vdd} {10.5*tclk+thold+tedge} {1*vdd} {12.5*tclk+thold} {1*vdd} {12.5*tclk+thold+tedge} {0*vdd} {14.5*tclk+thold} {0*vdd} {14.5*tclk+thold+tedge} {1*vdd} {16.5*tclk+thold} {1*vdd} {16.5*tclk+thold+tedge} {0*vdd})
 xbuf_a1 A1 stim_a1 vbench 0 sg13g2_buf_2
 vstim_a2 stim_a2 0 pwl(0 {0*vdd} {4.5*tclk+thold} {0*vdd} {4.5*tclk+thold+tedge} {1*vdd} {8.5*tclk+thold} {1*vdd} {8.5*tclk+thold+tedge} {0*vdd} {12.5*tclk+thold} {0*vdd} {12.5*tclk+thold+tedge} {1*vdd} {16.5*tclk+thold} {1*vdd} {16.5*tclk+thold+tedge} {0*vdd})
 xbuf_a2 A2 stim_a2 vbench 0 sg13g2_buf_2
@@ -307,4 +307,4 @@ xbuf_nsel2 NSEL2 stim_nsel2 vbench 0 sg13g2_buf_2
 .ic v(xdut.xcore.xarray.xcell_15_13.q)={0*vdd} v(xdut.xcore.xarray.xcell_15_13.qb)={1*vdd}
 .ic v(xdut.xcore.xarray.xcell_15_14.q)={1*vdd} v(xdut.xcore.xarray.xcell_15_14.qb)={0*vdd}
 .ic v(xdut.xcore.xarray.xcell_15_15.q)={0*vdd} v(xdut.xcore.xarray.xcell_15_15.qb)={1*vdd}
-.param cycles=23
+.param cycles=19

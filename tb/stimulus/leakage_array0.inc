@@ -1,4 +1,4 @@
-* Initial cell states of leakage_zeros.case on xarray0: typed out by tb/stimulus.py; do not edit
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/leakage_zeros.case --ic-only --array xarray0 OUT`; do not edit. Initial cell states of leakage_zeros.case on xarray0
 .nodeset v(xarray0.xcell_0_0.q)={0*vdd} v(xarray0.xcell_0_0.qb)={1*vdd}
 .nodeset v(xarray0.xcell_0_1.q)={0*vdd} v(xarray0.xcell_0_1.qb)={1*vdd}
 .nodeset v(xarray0.xcell_0_2.q)={0*vdd} v(xarray0.xcell_0_2.qb)={1*vdd}

@@ -15,7 +15,7 @@ import argparse
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "measure"))
 import cases  # noqa: E402
 
 
@@ -94,8 +94,15 @@ def preload(case, array, card=".nodeset"):
     return lines
 
 
-def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset"):
-    lines = [f"* Input sources of {source_name}: typed out by tb/stimulus.py; do not edit"]
+def command_line(argv):
+    """The command that typed an include, for its first line. The output path is left out, so that a copy typed
+    elsewhere (the test of the committed includes) reads the same."""
+    return " ".join(["python3 tb/stimulus/stimulus.py", *argv, "OUT"])
+
+
+def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset", command=None):
+    command = command or f"python3 tb/stimulus/stimulus.py {source_name}"
+    lines = [f"* Typed out by `make stimulus` as `{command}`; do not edit. Input sources of {source_name}"]
     for name, values in levels(case, pins).items():
         delay = "tdout" if name.startswith("DOUT") else "thold"
         lines.append(f"vstim_{name.lower()} stim_{name.lower()} 0 pwl({pwl(values, reset_edge and name == 'RST_N', delay)})")
@@ -108,11 +115,12 @@ def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset"
     return "\n".join(lines) + "\n"
 
 
-def loads(pins):
+def loads(pins, command=None):
     """The next stage on each macro output: an sg13g2_inv_1 on the bench supply and 5 fF."""
+    command = command or "python3 tb/stimulus/stimulus.py --loads"
     outputs = [f"DOUT{bit}" for bit in range(16)] if pins != "predictor" else []
     outputs += [f"PRED{bit}" for bit in range(8)] if pins != "core" else []
-    lines = ["* Output loads: typed out by tb/stimulus.py; do not edit"]
+    lines = [f"* Typed out by `make stimulus` as `{command}`; do not edit. Output loads"]
     for name in outputs:
         lines.append(f"xload_{name.lower()} next_{name.lower()} {name} vbench 0 sg13g2_inv_1")
         lines.append(f"cload_{name.lower()} {name} 0 5f")
@@ -133,9 +141,11 @@ def main(argv=None):
                         " needs an edge; without it RST_N is low from the start, so that the gates' flip-flops are"
                         " in reset at the operating point")
     args = parser.parse_args(argv)
+    given = list(sys.argv[1:] if argv is None else argv)
+    command = command_line([word for word in given if word != args.out])
     if args.loads:
         with open(args.out, "w") as out:
-            out.write(loads(args.pins))
+            out.write(loads(args.pins, command))
         return
     if args.case is None:
         parser.error("a case file is needed")
@@ -145,11 +155,12 @@ def main(argv=None):
         if not args.array:
             parser.error("--ic-only needs --array")
         with open(args.out, "w") as out:
-            out.write(f"* Initial cell states of {os.path.basename(args.case)} on {args.array}: typed out by tb/stimulus.py; do not edit\n")
+            out.write(f"* Typed out by `make stimulus` as `{command}`; do not edit. Initial cell states of {os.path.basename(args.case)}"
+                      f" on {args.array}\n")
             out.write("\n".join(preload(case, args.array, args.card)) + "\n")
         return
     with open(args.out, "w") as out:
-        out.write(write(case, args.pins, os.path.basename(args.case), args.array, args.reset_edge, args.card))
+        out.write(write(case, args.pins, os.path.basename(args.case), args.array, args.reset_edge, args.card, command))
 
 
 if __name__ == "__main__":

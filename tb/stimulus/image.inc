@@ -1,4 +1,4 @@
-* Input sources of image.case: typed out by tb/stimulus.py; do not edit
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/image.case --pins macro --reset-edge --array xcore.xarray OUT`; do not edit. Input sources of image.case
 vstim_re stim_re 0 pwl(0 {0*vdd} {16.5*tclk+thold} {0*vdd} {16.5*tclk+thold+tedge} {1*vdd} {32.5*tclk+thold} {1*vdd} {32.5*tclk+thold+tedge} {0*vdd})
 xbuf_re RE stim_re vbench 0 sg13g2_buf_2
 vstim_we stim_we 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd} {16.5*tclk+thold} {1*vdd} {16.5*tclk+thold+tedge} {0*vdd})

@@ -1,4 +1,4 @@
-* Output loads: typed out by tb/stimulus.py; do not edit
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py --loads --pins predictor OUT`; do not edit. Output loads
 xload_pred0 next_pred0 PRED0 vbench 0 sg13g2_inv_1
 cload_pred0 PRED0 0 5f
 xload_pred1 next_pred1 PRED1 vbench 0 sg13g2_inv_1

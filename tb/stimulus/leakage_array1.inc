@@ -1,4 +1,4 @@
-* Initial cell states of leakage_ones.case on xarray1: typed out by tb/stimulus.py; do not edit
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/leakage_ones.case --ic-only --array xarray1 OUT`; do not edit. Initial cell states of leakage_ones.case on xarray1
 .nodeset v(xarray1.xcell_0_0.q)={1*vdd} v(xarray1.xcell_0_0.qb)={0*vdd}
 .nodeset v(xarray1.xcell_0_1.q)={1*vdd} v(xarray1.xcell_0_1.qb)={0*vdd}
 .nodeset v(xarray1.xcell_0_2.q)={1*vdd} v(xarray1.xcell_0_2.qb)={0*vdd}

@@ -1,0 +1,172 @@
+The column_mc slice
+===================
+
+The mismatch rows run column_mc 200 times at ss and 200 times at ff. It used to simulate the far column whole:
+the whole control and decoder, 16 cells, the 16 replica cells, 1056 devices and 46 to 60 s a sample. The slice keeps
+what the far cell's writes and reads pass through, and what the rest of the column does to them, in 526 devices.
+The whole column stays as the column_full bench, kept for this comparison and not run in CI.
+
+What the slice keeps
+--------------------
+
+Column 15, row 15, written and read both ways in six cycles, as before.
+
+- Whole, as the blocks' own subcircuits: the selected cell; the replica column's selected cell; the column's
+  precharge, sense, write driver and pred buffer; the control with one data latch, its own column's (the 16 data
+  latches are their own subcircuit beside the control, so the core places all 16 and the slice one); row 15's
+  read and write predecoders, its shared predecoder, its two row gates and its two wordline drivers; the wire
+  estimate of every kept line.
+- As pieces drawn in the bench, each labelled with its block: the other 15 cells of the column as their two read
+  stacks and two write access devices, storing 0 with Q on VSS and QB on VDDC (the bench's state before: every
+  unselected cell stores 0, which turns on their RBL1 data gates, so the read with pred 1 sees the leakage of all
+  15 unselected rows); the other 15 replica cells as their word devices; the other 15 read and 15 write
+  wordlines held low by their driver's output NMOS.
+- As gate-capacitor devices, the loads that the removed parts put on the kept lines: the other 15 cells of each
+  wordline (and on rows 0 to 14 the replica cell's dummy gates); the other columns' periphery on LAT_EN, LAT_ENB,
+  PCHG_N and WD_EN; the other 15 data latches on the two data latch gates; the other predecoders on the latched
+  address lines, RD_EN and WR_EN; the other row gates on the three predecoder outputs that row 15 uses.
+
+.. list-table:: Devices (transistors, counting the kit's standard cells that drive the inputs)
+   :header-rows: 1
+
+   * - Part
+     - Whole column
+     - Slice
+   * - control and data latches
+     - 359
+     - 209
+   * - decoder, wordline holds and decoder loads
+     - 328
+     - 80
+   * - column cells
+     - 160
+     - 100
+   * - replica column
+     - 80
+     - 20
+   * - column periphery
+     - 48
+     - 48
+   * - other load devices
+     - 39
+     - 43
+   * - input buffers and output load
+     - 42
+     - 26
+   * - total
+     - 1056
+     - 526
+
+CPU time
+--------
+
+ngspice's 'Total analysis time', one thread a run, three runs of these at a time on a machine of 8 cores that other
+runs shared, so each figure is somewhat above the run's CPU time alone. All on 2026-12-24, from the schematic.
+
+- The first timed slice samples, before the replica change: samples 1 and 2 at ss took 31.4 s and 30.3 s, and the
+  run without mismatch 21.8 s (`signoff sim` of column_mc at ss with `--samples 2 -j 2`).
+- The slice, 200 samples with the 0.4u-wide replica stack that was tried and not kept: 22.8 s a sample on average
+  at ss (17.7 to 37.9 s, 4553 s in all) and 26.0 s at ff (17.0 to 37.5 s, 5198 s in all).
+- On the final replica, 30 samples: 26.3 s a sample at ss and 24.2 s at ff on the slice, 58.6 s and 53.0 s on the
+  whole column (table below). The README's bench table has the slice's times in the CI run.
+
+The slice takes about 38% of the whole column's time a sample at ss, so the two mismatch rows' 400 runs take about
+2.7 hours of CPU instead of about 5.9. The target was about 22 s a sample: the slice's average at ss is 22.8 s under
+this shared load.
+
+Comparison with the whole column
+--------------------------------
+
+The kit draws mismatch per device in netlist order, so one seed gives the slice and the whole column different
+draws. The two are compared without mismatch (least read margin within 5 mV) and over 30 samples (mean of the least
+read margin within 5 mV, its sigma within 10%). The whole column is the column_full bench, run by `signoff sim` on a
+copy of the configuration with a [[bench]] column_full, a copy of the mismatch row on column_full.failures and a row
+without samples for the runs without mismatch: `signoff sim COPY column_full --corner ss --samples 30 -j 3` and the
+same at ff, `--samples 0` for the runs without mismatch. The slice's 30 samples are samples 1 to 30 of its 200 at
+each corner (`signoff sim signoff/annpred.toml column_mc --corner ss -j 3`, and at ff), which are the runs that
+`--samples 30` makes, seed for seed. All on 2026-12-24, from the schematic.
+
+Before the replica change, without mismatch, the least read margin was 249.48 mV on the slice and 250.44 mV on the
+whole column at ss, 523.27 mV and 523.56 mV at ff.
+
+On the final replica (data device 0.2u by 0.78u; failure note "Miss margin of 49 mV at ss under mismatch"), the
+whole column's runs are `signoff sim` of column_full on such a copy, `--samples 30 -j 3` at ss and at ff (each
+also runs the row without samples), and the slice's runs without mismatch `--corner ss,ff --samples 0`. The slice's
+30 samples at ss are a `--samples 30` run and at ff samples 1 to 30 of its 200 (the same seeds). The slice and the
+whole column took the same replica and the same cells (those of commit 8e56614), on 2026-12-24,
+from the schematic.
+
+.. list-table:: Slice against whole column, final replica (mV; the strobe in ns from the clock pin)
+   :header-rows: 1
+   :widths: 34 11 11 11 11
+
+   * - Figure
+     - ss, slice
+     - ss, whole
+     - ff, slice
+     - ff, whole
+   * - Least read margin, no mismatch
+     - 299.36
+     - 299.18
+     - 614.21
+     - 613.43
+   * - Miss margin, no mismatch
+     - 299.36
+     - 299.18
+     - 666.40
+     - 665.84
+   * - Hit margin, no mismatch
+     - 589.75
+     - 589.47
+     - 614.21
+     - 613.43
+   * - Strobe, no mismatch
+     - 4.56
+     - 4.55
+     - 1.13
+     - 1.12
+   * - 30 samples: mean of the least read margin
+     - 284.3
+     - 288.4
+     - 609.5
+     - 610.9
+   * - 30 samples: sigma of the least read margin
+     - 13.8
+     - 12.3
+     - 6.1
+     - 6.0
+   * - 30 samples: lowest sample of the least read margin
+     - 241.9
+     - 250.2
+     - 594.4
+     - 594.9
+   * - 30 samples: mean and sigma of the miss margin
+     - 284.3, 13.8
+     - 288.4, 12.3
+     - 658.9, 10.3
+     - 659.5, 7.6
+   * - 30 samples: mean and sigma of the hit margin
+     - 583.9, 6.8
+     - 585.2, 5.8
+     - 609.5, 6.1
+     - 610.9, 6.0
+   * - CPU a run, mean over the 30 samples
+     - 26.3 s
+     - 58.6 s
+     - 24.2 s
+     - 53.0 s
+
+Without mismatch the slice is within 0.8 mV of the whole column at ss and at ff. Over 30 samples the mean of the
+least read margin is within 5 mV at both corners (4.1 mV apart at ss, 1.4 mV at ff). Its sigma is within 10% at
+ff (2%) but not at ss, where the slice's 13.8 mV is 12% above the whole column's 12.3 mV.
+
+The two benches draw different mismatch, so their 30-sample figures differ by chance as well: the standard error
+of a 30-sample sigma is about 13%, so two independent draws of the same circuit differ in sigma by more than 10%
+about 6 times in 10. Every device on the read path (the selected cell, the replica cell, the sense, the control and
+row 15's decoder) is the same subcircuit in both benches. The ss sigma is therefore not within the 10% asked, and
+the comparison does not show whether that is the slice or chance; more samples of the whole column at ss would
+settle it. They were not run.
+
+An earlier comparison on a replica stack of twice the cell's width (0.4u by 0.13u over 0.4u by 1.6u, not kept) gave
+the same picture: without mismatch within 0.4 mV; over 30 samples at ss the means 260.0 and 269.5 mV and the sigmas
+23.7 and 19.6 mV; at ff, over 23 samples of the whole column, 608.2 and 611.9 mV, 6.1 and 5.2 mV.

@@ -66,42 +66,53 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 ## Results
 
 Every figure below comes from schematics with estimated wire loads (nothing is drawn yet), from the CI run of
-2026-12-24 on commit 427ec70 (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
-says otherwise. Every figure of that run equals, to the digits given here, the one of the CI run of commit ff95244 but the image
-bench's at ss.
-"Pending" rows stand in signoff/pending with their reason.
+2026-12-24 on commit 6f64f6b (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
+says otherwise. "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| read_access: clock to valid DOUT, mispredicted read, far row, 0.9 V | at most 8 ns | 4.40 ns | ss (2.00 to 4.40 ns over the five corners) | met |
-| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.243 (fixed part 0.130 pJ, 25.4 fJ a mispredicted column) | tt | met |
-| energy_ratio_stretch | at most 0.5 (stretch) | 0.243 | tt | met |
-| mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff (least read margin 49 mV at ss) | ss, ff | met |
+| read_access: clock to valid DOUT, mispredicted read, far row, 0.9 V | at most 8 ns | 5.15 ns | ss (2.44 to 5.15 ns over the five corners) | met |
+| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.238 (fixed part 0.128 pJ, 25.7 fJ a mispredicted column) | tt | met |
+| energy_ratio_stretch | at most 0.5 (stretch) | 0.238 | tt | met |
+| mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff | ss, ff | met |
 | hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | 258.0 mV (signoff's goal figure; mean 310.1 mV, sigma 13.0 mV, 100 samples) | ff, the worst of the five corners | met |
-| leakage: array, per bit, worse data state | at most 2 nA | 1.47 nA | ff | met |
-| image: 16-row image written and read back, errors | 0 | 0 at every corner (no wrong read, no DOUT glitch, no PRED error); the CI run of ff95244 had counted 1 at ss, a glitch before the first read from output latches that the operating point left balanced, now set by the bench (doc/failures/bench-output-latch-operating-point.rst) | every corner | met |
+| leakage: array, per bit, worse data state | at most 2 nA | 1.52 nA | ff | met |
+| image: 16-row image written and read back, errors | 0 | 0 at every corner (no wrong read, no DOUT glitch, no PRED error) | every corner | met |
 | function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | met |
-| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 259.0 uW (core 79.2 uW, predictor 179.8 uW) | tt | pending |
+| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 259.5 uW (core 79.8 uW, predictor 179.7 uW) | tt | pending |
 | model_energy: model against transistors | within 15% | no model yet | | pending |
 | logic_bench: predictor RTL self-check, failures | 0 | 0 (547 windows) | Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | met |
 | flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | no flow yet | | pending |
+| array_leakage (drawn array's configuration): the array alone, per bit | at most 2 nA | 1.52 nA on the schematic; nothing drawn to extract | ff | pending |
 
 The project's own rows, beside the specification's:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 3.59 uA | ff | met |
+| miss_margin: mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 203.2 mV at ss, 626.5 mV at ff | ss, ff | met |
+| hit_margin: correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 563.7 mV at ss, 589.3 mV at ff | ss, ff | met |
+| core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 1.38 uA | ff | met |
 | write_release_errors (second review, case 1) | 0 | 0 | every corner | met |
 | write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.20 ns (0.05 to 0.20 ns) | ss | met |
 | write_release_margin: written wordline low to latches reopening | at least 0.2 ns | 0.55 ns | ff | met |
-| predictor_gates: gate netlist on the image case, PRED errors (case 3) | 0 | 0 | ss | met |
-| predictor_power_alone: gate netlist on the power stream | at most 85 uW (stretch, the budget) | 176.7 uW | tt | missed |
-| predictor_power_pred: PRED held at 128 on the power stream | 1 | 1 | tt | met |
-| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.77 ns (tt; 5.77 to 9.14 ns over the five corners, 7.86 ns at ss) | every corner | met |
+| predictor_gates: gate netlist on the image case's reads, PRED errors (case 3) | 0 | 0 | ss | met |
+| predictor_power_alone: the generator's own supply in the power bench | at most 85 uW (stretch, the budget) | 179.7 uW | tt | missed |
+| predictor_power_pred: PRED against the window average on the power stream, errors | 0 | 0 | tt | met |
+| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.47 ns (tt; 5.47 to 8.63 ns over the five corners) | every corner | met |
 | energy_reads: every DOUT bit of the energy bench's 8 reads, wrong reads and glitches | 0 | 0 | tt, 0.9 V | met |
 | leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | met |
 
+The read margins come from the replica column's timing: its data device is six times the cell's length, so the
+strobe waits for a slow cell under mismatch (doc/failures/column-read-margin.rst). The first cut's least miss margin
+was 49 mV at ss. The leakage figure rose from 1.47 to 1.52 nA a bit with it, since a longer device leaks more in
+this kit. The core's idle leakage is lower than the first cut's 3.59 uA because that bench read it while an address
+edge was still passing the open input latches (doc/failures/bench-leakage-core-address-edge.rst).
+
+The planted fault wdriver_bl_data_phase (tests/faults/) gates the write driver's BL pull-down by the data instead
+of its complement; signoff reruns write_release_errors at every corner on a patched copy, and the faults check passed (the row failed on the copy).
+Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (ss and ff at
+0.9 V and 85 C, ss at 0.9 V and 0 C, ff at 1.32 V and 0 C), outside CI: every row held (doc/crossings.rst).
 
 ## Running it
 
@@ -114,58 +125,61 @@ The main job, the image bench at the typical corner:
 
     make setup image
 
-The tests (the read checker, the SNM measure, the stimulus writer and the predictor's RTL bench):
+The tests (the read checker, the SNM measure, the stimulus and array generators and the predictor's RTL bench):
 
     make setup test
 
 `bash .ci/run` does what CI does: it builds everything from source, runs the tests, prints signoff/pending and
-runs `signoff run` on each configuration in signoff/.
+runs `signoff run` on each configuration in signoff/, the drawn array's (signoff/annpred_array.toml) first.
+`make crossings` runs each block's shortest bench once at the crossings of the supply and temperature ranges
+(outside CI; doc/crossings.rst).
 
 No block has a feedback amplifier or a self-biased circuit, so no stability or start-up row applies.
 
 ### CPU time of the benches
 
 One ngspice run a bench, one thread, every simulation on the KLU solver. The times are the wall time of each run
-(from its deck's and log's file times) in the CI run of commit 427ec70 (8 runs at a time on 8 cores, so close to
-each run's CPU time); the figures come from schematics.
+(from its deck's and log's file times) in the CI run of commit 6f64f6b, with 8 runs at a time on 8 cores, so close
+to each run's CPU time on a loaded machine; the figures come from schematics.
 
-| Bench | What it simulates | Runs in CI | Time a run |
-|---|---|---|---|
-| logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s |
-| predictor_power | the predictor's gates alone, 23 cycles at 100 MHz | tt | 579 s |
-| predictor_gates | the predictor's gates alone, the image case's 35 cycles | ss | 779 s |
-| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | about 0.4 s a sample (196 s in all) |
-| column_mc | one column slice with control and decoder, 6 cycles | 200 samples at ss and at ff | 60 s (ss), 46 s (ff) a sample on average; 21104 s in all |
-| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners | 21 to 27 s |
-| access | the core, 7 cycles | 5 corners at 0.9 V | 300 to 339 s |
-| energy | the core, 19 cycles | tt at 0.9 V | 798 s |
-| leakage | the array alone, two states | ff | 18 s |
-| leakage_core | two whole cores written and left idle, 17 cycles | ff | 1042 s |
-| image | the core with the predictor's RTL through d_cosim, 35 cycles | 5 corners | 1222 to 1339 s |
-| power | the whole macro with the predictor's gates, 23 cycles (the 16 words preloaded by `.ic`) | tt | 1861 s |
+| Bench | What it simulates | Runs in CI | Time a run | Budget a run |
+|---|---|---|---|---|
+| logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s | 600 s with the flow |
+| predictor_gates | the predictor's gates alone, the image case's 16 reads after one write, 20 cycles | ss | 624 s | 800 s |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.5 s a sample (250 s in all) | 400 s with the state benches |
+| column_mc | the far column as a slice of 526 devices (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 24.6 s a sample on average (17 to 36 s); 9,821 s in all | 22 s |
+| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners, and 5 more with the planted fault | 28 to 39 s | 600 s for the fault |
+| access | the core, two rows preloaded, three reads (3.6 cycles) | 5 corners at 0.9 V | 214 to 235 s | 200 s |
+| energy | the core, eight rows preloaded, eight reads (8.6 cycles) | tt at 0.9 V | 468 s | 300 s |
+| leakage | the array alone, two states | ff | 21 s | 400 s with the state benches |
+| array_leakage | the same deck, in the drawn array's configuration | ff | about 28 s (the check's time) | 400 s |
+| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 352 s | 400 s with the state benches |
+| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles | 5 corners | 1,512 to 1,632 s | 1,100 s |
+| power | the whole macro with the predictor's gates, one whole window of 16 reads at N = 4, 19 cycles | tt | 1,989 s | 900 s |
 
-The whole CI run of commit 427ec70 on a clean clone took 81 minutes (09:25 to 10:46 UTC on 2026-12-24, 8 cores,
-rc 0, SIGNOFF OPEN): the 400 column_mc samples fill every core until about 50 minutes in, and the power run
-(about 31 minutes), which starts after them, ends the run. The runs add up to about 34,500 s (column_mc 21,104 s
-of it), so the run is bound by cores: on a machine with 2 cores it would take over four hours, past CI's two.
-That is more than twice what CI aims at even on 8 cores (30 minutes, R7): the image bench already runs the
-predictor as RTL and still takes about 21 minutes a corner, the power bench must keep the gate netlist, and the
-mismatch rows fix column_mc at 200 samples a corner. One column_mc sample at ss, run by hand with time steps of
-up to 0.2, 0.5 and 1 ns instead of 0.1 ns, took 40 to 43 s against 44 s: the time goes into evaluating its
-1056 transistors at each Newton iteration, not into the number of time points, so a shorter column_mc needs
-fewer devices (a decoder slice of the selected row and one unselected row) or fewer cycles; neither is built
-yet. Two changes brought the run down from over two hours: KLU for every bench (the image operating point at fs
-had fallen through to source stepping on the default solver, doc/failures/bench-image-fs-operating-point.rst)
-and the power stream's words preloaded instead of written (39 cycles down to 23).
-
+The whole CI run of commit 6f64f6b on a clean clone took 57 minutes (21:13 to 22:10 UTC on 2026-12-24, 8 cores,
+rc 0, SIGNOFF OPEN for both configurations), against 45 minutes allowed and the specification's aim of 30. The first
+cut's took 81 minutes. The runs add up to about 22,700 s, so even packed perfectly they need 47 minutes on 8 cores,
+and on a machine with 2 cores the run would take over three hours, past CI's two. signoff starts the locked rows'
+runs first: the five image runs (25 to 27 minutes each under this load) and the power run (33 minutes) start at
+once, the 400 column_mc samples fill the other cores and then the freed ones until about 48 minutes in, and the
+project rows' runs come last, so predictor_gates (10 minutes) ends the run. Two single runs, image and power, exceed
+the 15-minute cap for one run (pending as run_time); their time goes into evaluating every transistor at each Newton
+iteration (the image run at tt: 43,936 iterations over 11,611 time points, 1,178 s of its 1,324 s in loading the
+devices, from ngspice's rusage on a rerun outside signoff of the first cut's image deck, before this change), and neither can lose cycles without judging less. What shortened the
+run: column_mc as a slice (9,821 s against 21,104 s), access and energy preloaded (1,597 s against 2,398 s),
+leakage_core preloaded and idle (352 s against 1,042 s), predictor_power folded into power (579 s), and
+predictor_gates on 20 cycles (624 s against 779 s).
 
 ## Layout of the project
 
 | Folder | What it holds |
 |---|---|
-| cells/ | one block a file, hand-written SPICE; core.sp and annpred.sp join them |
+| cells/ | one block a file, hand-written SPICE; core.sp and annpred.sp join them; array.sp is typed out by cells/array.py |
 | rtl/ | the predictor generator, its synthesis script and the script that types its gates out as SPICE |
-| tb/ | benches (ngspice decks), the read checker, the stimulus writer, the RTL testbench |
-| tests/ | tests of the project's own measurements; tests/cases holds the case files that benches and tests read |
-| signoff/ | the sign-off configuration, the copied limits and the open items |
-| doc/ | the design review table and notes on design failures |
+| tb/ | benches (ngspice decks) and the RTL testbenches |
+| tb/stimulus/ | the benches' input sources, output loads and preloads, typed out from tests/cases by stimulus.py beside them |
+| tb/measure/ | the project's own measurements: the read checker (check_reads.py, with the case reader cases.py) and the SNM measure |
+| tests/ | tests of the project's own measurements and generators; tests/cases holds the case files that benches and tests read, tests/faults the planted faults |
+| signoff/ | the sign-off configurations, the copied limits and the open items |
+| doc/ | the design review table, the column slice's comparison, the crossings and notes on design failures |
