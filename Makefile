@@ -33,15 +33,16 @@ $(BUILD)/logic/predictor_cosim.vvp: tb/predictor_cosim.sv rtl/predictor.sv
 STIM_DIR ?= tb/stimulus
 STIM     := $(PYTHON) tb/stimulus/stimulus.py
 stimulus:
-	$(STIM) tests/cases/image.case $(STIM_DIR)/image.inc --pins macro --reset-edge --array xcore.xarray
-	$(STIM) tests/cases/power.case $(STIM_DIR)/power.inc --pins macro --array xdut.xcore.xarray --card .ic
-	$(STIM) tests/cases/access.case $(STIM_DIR)/access.inc --pins core --array xdut.xarray --card .ic
-	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy.inc --pins core --array xdut.xarray --card .ic
-	$(STIM) tests/cases/predictor_gates.case $(STIM_DIR)/predictor_gates.inc --pins predictor
+	$(STIM) tests/cases/image.case $(STIM_DIR)/image.inc --pins macro --reset-edge --array xcore.xarray --core xcore
+	$(STIM) tests/cases/power.case $(STIM_DIR)/power.inc --pins macro --array xdut.xcore.xarray --card .ic --core xdut.xcore
+	$(STIM) tests/cases/access.case $(STIM_DIR)/access.inc --pins core --array xdut.xarray --card .ic --core xdut
+	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy.inc --pins core --array xdut.xarray --card .ic --core xdut
+	$(STIM) tests/cases/predictor_gates_n1.case $(STIM_DIR)/predictor_gates_n1.inc --pins predictor
+	$(STIM) tests/cases/predictor_gates_n0.case $(STIM_DIR)/predictor_gates_n0.inc --pins predictor
 	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_array0.inc --ic-only --array xarray0
 	$(STIM) tests/cases/leakage_ones.case $(STIM_DIR)/leakage_array1.inc --ic-only --array xarray1
-	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_core0.inc --ic-only --array xcore0.xarray --card .ic
-	$(STIM) tests/cases/leakage_ones.case $(STIM_DIR)/leakage_core1.inc --ic-only --array xcore1.xarray --card .ic
+	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_core0.inc --ic-only --array xcore0.xarray --card .ic --core xcore0
+	$(STIM) tests/cases/leakage_ones.case $(STIM_DIR)/leakage_core1.inc --ic-only --array xcore1.xarray --card .ic --core xcore1
 	$(STIM) --loads $(STIM_DIR)/output_loads.inc --pins macro
 	$(STIM) --loads $(STIM_DIR)/core_loads.inc --pins core
 	$(STIM) --loads $(STIM_DIR)/predictor_loads.inc --pins predictor
@@ -72,7 +73,7 @@ signoff: predictor
 # no single sample), plus 20 at ff 0.9 V 85 C. Every run goes on after a failed one; the list of failed runs comes last.
 CROSS_OUT     ?= $(BUILD)/crossings
 CROSS_POINTS  ?= ss:0.9:0 ff:0.9:85 ss:0.9:85 ff:1.32:0
-CROSS_BENCHES ?= predictor_gates snm leakage write_release column_mc
+CROSS_BENCHES ?= predictor_gates_n1 predictor_gates_n0 snm leakage write_release column_mc
 CROSS_JOBS    ?= 2
 crossings: predictor
 	@failed=""; \

@@ -3,8 +3,9 @@ The column_mc slice
 
 The mismatch rows run column_mc 200 times at ss and 200 times at ff. It used to simulate the far column whole:
 the whole control and decoder, 16 cells, the 16 replica cells, 1056 devices and 46 to 60 s a sample. The slice keeps
-what the far cell's writes and reads pass through, and what the rest of the column does to them, in 526 devices.
-The whole column stays as the column_full bench, kept for this comparison and not run in CI.
+what the far cell's writes and reads pass through, and what the rest of the column does to them, in 470 devices
+(526 in its first form, before the unselected wordlines were merged; see below). The whole column stays as the
+column_full bench, kept for this comparison and not run in CI.
 
 What the slice keeps
 --------------------
@@ -20,7 +21,11 @@ Column 15, row 15, written and read both ways in six cycles, as before.
   stacks and two write access devices, storing 0 with Q on VSS and QB on VDDC (the bench's state before: every
   unselected cell stores 0, which turns on their RBL1 data gates, so the read with pred 1 sees the leakage of all
   15 unselected rows); the other 15 replica cells as their word devices; the other 15 read and 15 write
-  wordlines held low by their driver's output NMOS.
+  wordlines held low by their driver's output NMOS. The 15 unselected read wordlines carry the same devices and
+  the same wire and stay at VSS together, so they are one node, held by their 15 output NMOS in parallel (one
+  device of 15 fingers), and so are the 15 unselected write wordlines; the gate loads of the other 15 cells of
+  those rows become one device on each merged node. Apart, each line would move as the merged node does, but for
+  the mismatch of the devices on it. The first form of the slice kept the 30 lines apart, with 56 more devices.
 - As gate-capacitor devices, the loads that the removed parts put on the kept lines: the other 15 cells of each
   wordline (and on rows 0 to 14 the replica cell's dummy gates); the other columns' periphery on LAT_EN, LAT_ENB,
   PCHG_N and WD_EN; the other 15 data latches on the two data latch gates; the other predecoders on the latched
@@ -37,7 +42,7 @@ Column 15, row 15, written and read both ways in six cycles, as before.
      - 209
    * - decoder, wordline holds and decoder loads
      - 328
-     - 80
+     - 52
    * - column cells
      - 160
      - 100
@@ -49,13 +54,13 @@ Column 15, row 15, written and read both ways in six cycles, as before.
      - 48
    * - other load devices
      - 39
-     - 43
+     - 15
    * - input buffers and output load
      - 42
      - 26
    * - total
      - 1056
-     - 526
+     - 470
 
 CPU time
 --------
@@ -70,9 +75,14 @@ runs shared, so each figure is somewhat above the run's CPU time alone. All on 2
 - On the final replica, 30 samples: 26.3 s a sample at ss and 24.2 s at ff on the slice, 58.6 s and 53.0 s on the
   whole column (table below). The README's bench table has the slice's times in the CI run.
 
-The slice takes about 38% of the whole column's time a sample at ss, so the two mismatch rows' 400 runs take about
-2.7 hours of CPU instead of about 5.9. The target was about 22 s a sample: the slice's average at ss is 22.8 s under
-this shared load.
+- The merged wordlines (470 devices) against the first form (526), six samples of each at ss side by side on the
+  same shared machine (`signoff sim` with `--samples 6 -j 3`, the first form from a copy of its deck): 16.5 s a
+  sample against 18.9 s, 13% less, about in step with the 11% fewer devices. In the CI run of commit 6f64f6b the
+  first form took 24.6 s a sample on average over its 400 runs.
+
+The first form took about 38% of the whole column's time a sample at ss, so the two mismatch rows' 400 runs took
+about 2.7 hours of CPU instead of about 5.9; the merged form takes about 13% less again. The target was about 22 s a
+sample.
 
 Comparison with the whole column
 --------------------------------

@@ -1,9 +1,10 @@
 * access: clock edge to valid DOUT on a mispredicted read of the far row, at 0.9 V
 * The core alone, with PRED held at 0x0F by the bench through sg13g2_buf_2 and every input through sg13g2_buf_2
-* from a bench supply. Rows 0 and 15 are the cells' initial states (.ic, held through the operating point); the
-* read in cycle 1 follows a read whose DOUT equals the pred word; the read in cycle 2 follows one whose DOUT is its
-* complement, so DOUT must not move there. It measures the last DOUT crossing of each bit after the clock pin
-* rises, and counts wrong bits and bits that move in cycle 2 and the low phase after it.
+* from a bench supply. Row 15 is the cells' initial state (.ic, held through the operating point). The read in
+* cycle 0 follows what a read whose DOUT equals the pred word leaves (the output latches start holding it); the
+* read in cycle 1 follows one whose DOUT is its complement, so DOUT must not move there. It measures the last DOUT
+* crossing of each bit after the clock pin rises, and counts wrong bits and bits that move in cycle 1 and the low
+* phase after it.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../cells/core.sp
@@ -41,110 +42,77 @@ xdut CLK RE WE A0 A1 A2 A3
 * output loads
 .include stimulus/core_loads.inc
 
-* Latches that no cycle of the run opens start from a defined state, held through the operating point: the
-* output latches at DOUT = 0 (latchb high), the data latches (open only in a write) at DL = 0 (qb high).
-* Left alone, the operating point can put a latch at its balanced point (doc/failures/bench-output-latch-operating-point.rst).
-.ic v(xdut.xsense0.latch)=0 v(xdut.xsense0.latchb)={vdd}
-.ic v(xdut.xsense1.latch)=0 v(xdut.xsense1.latchb)={vdd}
-.ic v(xdut.xsense2.latch)=0 v(xdut.xsense2.latchb)={vdd}
-.ic v(xdut.xsense3.latch)=0 v(xdut.xsense3.latchb)={vdd}
-.ic v(xdut.xsense4.latch)=0 v(xdut.xsense4.latchb)={vdd}
-.ic v(xdut.xsense5.latch)=0 v(xdut.xsense5.latchb)={vdd}
-.ic v(xdut.xsense6.latch)=0 v(xdut.xsense6.latchb)={vdd}
-.ic v(xdut.xsense7.latch)=0 v(xdut.xsense7.latchb)={vdd}
-.ic v(xdut.xsense8.latch)=0 v(xdut.xsense8.latchb)={vdd}
-.ic v(xdut.xsense9.latch)=0 v(xdut.xsense9.latchb)={vdd}
-.ic v(xdut.xsense10.latch)=0 v(xdut.xsense10.latchb)={vdd}
-.ic v(xdut.xsense11.latch)=0 v(xdut.xsense11.latchb)={vdd}
-.ic v(xdut.xsense12.latch)=0 v(xdut.xsense12.latchb)={vdd}
-.ic v(xdut.xsense13.latch)=0 v(xdut.xsense13.latchb)={vdd}
-.ic v(xdut.xsense14.latch)=0 v(xdut.xsense14.latchb)={vdd}
-.ic v(xdut.xsense15.latch)=0 v(xdut.xsense15.latchb)={vdd}
-.ic v(xdut.xdata.xld0.x)=0 v(xdut.xdata.dl0b)={vdd}
-.ic v(xdut.xdata.xld1.x)=0 v(xdut.xdata.dl1b)={vdd}
-.ic v(xdut.xdata.xld2.x)=0 v(xdut.xdata.dl2b)={vdd}
-.ic v(xdut.xdata.xld3.x)=0 v(xdut.xdata.dl3b)={vdd}
-.ic v(xdut.xdata.xld4.x)=0 v(xdut.xdata.dl4b)={vdd}
-.ic v(xdut.xdata.xld5.x)=0 v(xdut.xdata.dl5b)={vdd}
-.ic v(xdut.xdata.xld6.x)=0 v(xdut.xdata.dl6b)={vdd}
-.ic v(xdut.xdata.xld7.x)=0 v(xdut.xdata.dl7b)={vdd}
-.ic v(xdut.xdata.xld8.x)=0 v(xdut.xdata.dl8b)={vdd}
-.ic v(xdut.xdata.xld9.x)=0 v(xdut.xdata.dl9b)={vdd}
-.ic v(xdut.xdata.xld10.x)=0 v(xdut.xdata.dl10b)={vdd}
-.ic v(xdut.xdata.xld11.x)=0 v(xdut.xdata.dl11b)={vdd}
-.ic v(xdut.xdata.xld12.x)=0 v(xdut.xdata.dl12b)={vdd}
-.ic v(xdut.xdata.xld13.x)=0 v(xdut.xdata.dl13b)={vdd}
-.ic v(xdut.xdata.xld14.x)=0 v(xdut.xdata.dl14b)={vdd}
-.ic v(xdut.xdata.xld15.x)=0 v(xdut.xdata.dl15b)={vdd}
-* The run ends just past the rising edge after the last read, which closes its window.
-.tran 0.1n {(cycles+0.6)*tclk}
+* The output latches start holding the pred word, as the read before would leave them, and the data latches (open
+* only in a write) DL = 0: .ic lines in the stimulus include, from the case's dout and data_latch.
+* The run ends just past the idle cycle's rising edge, which closes the second read's window.
+.tran 0.1n {(cycles-0.4)*tclk}
 
-* clock pin edge of the read in cycle 1
-.meas tran edge1 when v(clk)='vdd/2' rise=2
-.meas tran last0 when v(dout0)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last1 when v(dout1)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last2 when v(dout2)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last3 when v(dout3)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last4 when v(dout4)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last5 when v(dout5)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last6 when v(dout6)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last7 when v(dout7)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last8 when v(dout8)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last9 when v(dout9)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last10 when v(dout10)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last11 when v(dout11)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last12 when v(dout12)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last13 when v(dout13)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last14 when v(dout14)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran last15 when v(dout15)='vdd/2' cross=last from={1.5*tclk} to={2.5*tclk}
-.meas tran level0 find v(dout0) at={2.4*tclk}
-.meas tran level1 find v(dout1) at={2.4*tclk}
-.meas tran level2 find v(dout2) at={2.4*tclk}
-.meas tran level3 find v(dout3) at={2.4*tclk}
-.meas tran level4 find v(dout4) at={2.4*tclk}
-.meas tran level5 find v(dout5) at={2.4*tclk}
-.meas tran level6 find v(dout6) at={2.4*tclk}
-.meas tran level7 find v(dout7) at={2.4*tclk}
-.meas tran level8 find v(dout8) at={2.4*tclk}
-.meas tran level9 find v(dout9) at={2.4*tclk}
-.meas tran level10 find v(dout10) at={2.4*tclk}
-.meas tran level11 find v(dout11) at={2.4*tclk}
-.meas tran level12 find v(dout12) at={2.4*tclk}
-.meas tran level13 find v(dout13) at={2.4*tclk}
-.meas tran level14 find v(dout14) at={2.4*tclk}
-.meas tran level15 find v(dout15) at={2.4*tclk}
-.meas tran low0 min v(dout0) from={2.5*tclk} to={3.5*tclk}
-.meas tran high0 max v(dout0) from={2.5*tclk} to={3.5*tclk}
-.meas tran low1 min v(dout1) from={2.5*tclk} to={3.5*tclk}
-.meas tran high1 max v(dout1) from={2.5*tclk} to={3.5*tclk}
-.meas tran low2 min v(dout2) from={2.5*tclk} to={3.5*tclk}
-.meas tran high2 max v(dout2) from={2.5*tclk} to={3.5*tclk}
-.meas tran low3 min v(dout3) from={2.5*tclk} to={3.5*tclk}
-.meas tran high3 max v(dout3) from={2.5*tclk} to={3.5*tclk}
-.meas tran low4 min v(dout4) from={2.5*tclk} to={3.5*tclk}
-.meas tran high4 max v(dout4) from={2.5*tclk} to={3.5*tclk}
-.meas tran low5 min v(dout5) from={2.5*tclk} to={3.5*tclk}
-.meas tran high5 max v(dout5) from={2.5*tclk} to={3.5*tclk}
-.meas tran low6 min v(dout6) from={2.5*tclk} to={3.5*tclk}
-.meas tran high6 max v(dout6) from={2.5*tclk} to={3.5*tclk}
-.meas tran low7 min v(dout7) from={2.5*tclk} to={3.5*tclk}
-.meas tran high7 max v(dout7) from={2.5*tclk} to={3.5*tclk}
-.meas tran low8 min v(dout8) from={2.5*tclk} to={3.5*tclk}
-.meas tran high8 max v(dout8) from={2.5*tclk} to={3.5*tclk}
-.meas tran low9 min v(dout9) from={2.5*tclk} to={3.5*tclk}
-.meas tran high9 max v(dout9) from={2.5*tclk} to={3.5*tclk}
-.meas tran low10 min v(dout10) from={2.5*tclk} to={3.5*tclk}
-.meas tran high10 max v(dout10) from={2.5*tclk} to={3.5*tclk}
-.meas tran low11 min v(dout11) from={2.5*tclk} to={3.5*tclk}
-.meas tran high11 max v(dout11) from={2.5*tclk} to={3.5*tclk}
-.meas tran low12 min v(dout12) from={2.5*tclk} to={3.5*tclk}
-.meas tran high12 max v(dout12) from={2.5*tclk} to={3.5*tclk}
-.meas tran low13 min v(dout13) from={2.5*tclk} to={3.5*tclk}
-.meas tran high13 max v(dout13) from={2.5*tclk} to={3.5*tclk}
-.meas tran low14 min v(dout14) from={2.5*tclk} to={3.5*tclk}
-.meas tran high14 max v(dout14) from={2.5*tclk} to={3.5*tclk}
-.meas tran low15 min v(dout15) from={2.5*tclk} to={3.5*tclk}
-.meas tran high15 max v(dout15) from={2.5*tclk} to={3.5*tclk}
+* clock pin edge of the read in cycle 0
+.meas tran edge1 when v(clk)='vdd/2' rise=1
+.meas tran last0 when v(dout0)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last1 when v(dout1)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last2 when v(dout2)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last3 when v(dout3)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last4 when v(dout4)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last5 when v(dout5)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last6 when v(dout6)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last7 when v(dout7)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last8 when v(dout8)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last9 when v(dout9)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last10 when v(dout10)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last11 when v(dout11)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last12 when v(dout12)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last13 when v(dout13)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last14 when v(dout14)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran last15 when v(dout15)='vdd/2' cross=last from={0.5*tclk} to={1.5*tclk}
+.meas tran level0 find v(dout0) at={1.4*tclk}
+.meas tran level1 find v(dout1) at={1.4*tclk}
+.meas tran level2 find v(dout2) at={1.4*tclk}
+.meas tran level3 find v(dout3) at={1.4*tclk}
+.meas tran level4 find v(dout4) at={1.4*tclk}
+.meas tran level5 find v(dout5) at={1.4*tclk}
+.meas tran level6 find v(dout6) at={1.4*tclk}
+.meas tran level7 find v(dout7) at={1.4*tclk}
+.meas tran level8 find v(dout8) at={1.4*tclk}
+.meas tran level9 find v(dout9) at={1.4*tclk}
+.meas tran level10 find v(dout10) at={1.4*tclk}
+.meas tran level11 find v(dout11) at={1.4*tclk}
+.meas tran level12 find v(dout12) at={1.4*tclk}
+.meas tran level13 find v(dout13) at={1.4*tclk}
+.meas tran level14 find v(dout14) at={1.4*tclk}
+.meas tran level15 find v(dout15) at={1.4*tclk}
+.meas tran low0 min v(dout0) from={1.5*tclk} to={2.5*tclk}
+.meas tran high0 max v(dout0) from={1.5*tclk} to={2.5*tclk}
+.meas tran low1 min v(dout1) from={1.5*tclk} to={2.5*tclk}
+.meas tran high1 max v(dout1) from={1.5*tclk} to={2.5*tclk}
+.meas tran low2 min v(dout2) from={1.5*tclk} to={2.5*tclk}
+.meas tran high2 max v(dout2) from={1.5*tclk} to={2.5*tclk}
+.meas tran low3 min v(dout3) from={1.5*tclk} to={2.5*tclk}
+.meas tran high3 max v(dout3) from={1.5*tclk} to={2.5*tclk}
+.meas tran low4 min v(dout4) from={1.5*tclk} to={2.5*tclk}
+.meas tran high4 max v(dout4) from={1.5*tclk} to={2.5*tclk}
+.meas tran low5 min v(dout5) from={1.5*tclk} to={2.5*tclk}
+.meas tran high5 max v(dout5) from={1.5*tclk} to={2.5*tclk}
+.meas tran low6 min v(dout6) from={1.5*tclk} to={2.5*tclk}
+.meas tran high6 max v(dout6) from={1.5*tclk} to={2.5*tclk}
+.meas tran low7 min v(dout7) from={1.5*tclk} to={2.5*tclk}
+.meas tran high7 max v(dout7) from={1.5*tclk} to={2.5*tclk}
+.meas tran low8 min v(dout8) from={1.5*tclk} to={2.5*tclk}
+.meas tran high8 max v(dout8) from={1.5*tclk} to={2.5*tclk}
+.meas tran low9 min v(dout9) from={1.5*tclk} to={2.5*tclk}
+.meas tran high9 max v(dout9) from={1.5*tclk} to={2.5*tclk}
+.meas tran low10 min v(dout10) from={1.5*tclk} to={2.5*tclk}
+.meas tran high10 max v(dout10) from={1.5*tclk} to={2.5*tclk}
+.meas tran low11 min v(dout11) from={1.5*tclk} to={2.5*tclk}
+.meas tran high11 max v(dout11) from={1.5*tclk} to={2.5*tclk}
+.meas tran low12 min v(dout12) from={1.5*tclk} to={2.5*tclk}
+.meas tran high12 max v(dout12) from={1.5*tclk} to={2.5*tclk}
+.meas tran low13 min v(dout13) from={1.5*tclk} to={2.5*tclk}
+.meas tran high13 max v(dout13) from={1.5*tclk} to={2.5*tclk}
+.meas tran low14 min v(dout14) from={1.5*tclk} to={2.5*tclk}
+.meas tran high14 max v(dout14) from={1.5*tclk} to={2.5*tclk}
+.meas tran low15 min v(dout15) from={1.5*tclk} to={2.5*tclk}
+.meas tran high15 max v(dout15) from={1.5*tclk} to={2.5*tclk}
 
 * worst bit, wrong bits, and bits that move when DOUT must hold
 .meas tran last_crossing param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(last0,last1),last2),last3),last4),last5),last6),last7),last8),last9),last10),last11),last12),last13),last14),last15)'

@@ -82,38 +82,13 @@ XMdec_wpre3_n 0 WPRE3 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=3
 XMdec_wpre3_p vdd WPRE3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=3
 XMdec_hpre3_n 0 HPRE3 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=6
 XMdec_hpre3_p vdd HPRE3 vdd vdd sg13_lv_pmos w=3.0u l=0.13u ng=6
-* decoder_driver: the other rows' output NMOS, on, holding their wordlines low
-* (the output PMOS, off, only adds picoamperes to a line held by this device)
-XMhold_rwl0 RWL0 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl1 RWL1 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl2 RWL2 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl3 RWL3 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl4 RWL4 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl5 RWL5 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl6 RWL6 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl7 RWL7 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl8 RWL8 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl9 RWL9 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl10 RWL10 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl11 RWL11 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl12 RWL12 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl13 RWL13 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_rwl14 RWL14 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl0 WWL0 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl1 WWL1 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl2 WWL2 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl3 WWL3 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl4 WWL4 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl5 WWL5 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl6 WWL6 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl7 WWL7 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl8 WWL8 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl9 WWL9 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl10 WWL10 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl11 WWL11 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl12 WWL12 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl13 WWL13 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
-XMhold_wwl14 WWL14 vdd 0 0 sg13_lv_nmos w=0.7u l=0.13u
+* decoder_driver: the other rows' output NMOS, on, holding their wordlines low (the output PMOS, off, only adds
+* picoamperes to a line held by this device). The 15 unselected read wordlines carry the same devices and wire and
+* stay at VSS together, so they are one node, RWLU, held by their 15 output NMOS in parallel (as one device of 15
+* fingers); the same for the write wordlines, WWLU. Apart, each line would move as the shared node does, but for
+* the mismatch of the devices on it.
+XMhold_rwlu RWLU vdd 0 0 sg13_lv_nmos w=10.5u l=0.13u ng=15 $ 15 x the driver's 0.7u output NMOS
+XMhold_wwlu WWLU vdd 0 0 sg13_lv_nmos w=10.5u l=0.13u ng=15 $ as XMhold_rwlu
 
 * bitcell of an unselected row storing 0: its read stacks and write access only, Q on VSS and QB on VDDC
 .subckt column_tied_cell WWL RWL BL BLB RBL0 RBL1 PRED PREDB VDDC VSS
@@ -126,21 +101,21 @@ XMdata1 N1 VDDC PREDB VSS sg13_lv_nmos w=0.2u l=0.13u
 .ends column_tied_cell
 
 * column 15: the selected cell, the other 15 as their stacks, periphery and pred line pair
-xcell_0 WWL0 RWL0 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_1 WWL1 RWL1 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_2 WWL2 RWL2 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_3 WWL3 RWL3 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_4 WWL4 RWL4 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_5 WWL5 RWL5 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_6 WWL6 RWL6 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_7 WWL7 RWL7 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_8 WWL8 RWL8 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_9 WWL9 RWL9 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_10 WWL10 RWL10 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_11 WWL11 RWL11 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_12 WWL12 RWL12 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_13 WWL13 RWL13 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
-xcell_14 WWL14 RWL14 BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_0 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_1 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_2 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_3 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_4 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_5 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_6 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_7 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_8 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_9 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_10 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_11 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_12 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_13 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
+xcell_14 WWLU RWLU BL BLB RBL0 RBL1 PL PLB vddc 0 column_tied_cell
 xcell_15 WWL15 RWL15 BL BLB RBL0 RBL1 PL PLB vddc 0 bitcell
 xpchg PCHG_N RBL0 RBL1 vdd precharge
 xsense RBL0 RBL1 PL PLB LAT_EN LAT_ENB DOUT vdd 0 sense
@@ -149,27 +124,27 @@ xpb P7 PL PLB vdd 0 predbuf
 
 * replica column: the selected cell, and the other rows' replica word devices (cells/replica.sp, XMword;
 * their data devices are on)
-XMreplica_word0 RBLR RWL0 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word1 RBLR RWL1 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word2 RBLR RWL2 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word3 RBLR RWL3 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word4 RBLR RWL4 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word5 RBLR RWL5 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word6 RBLR RWL6 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word7 RBLR RWL7 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word8 RBLR RWL8 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word9 RBLR RWL9 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word10 RBLR RWL10 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word11 RBLR RWL11 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word12 RBLR RWL12 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word13 RBLR RWL13 0 0 sg13_lv_nmos w=0.2u l=0.13u
-XMreplica_word14 RBLR RWL14 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word0 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word1 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word2 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word3 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word4 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word5 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word6 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word7 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word8 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word9 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word10 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word11 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word12 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word13 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
+XMreplica_word14 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
 xreplica_15 WWL15 RWL15 RBLR vddc 0 replica
 
 * estimated wire load: this column's lines, the replica column and every wordline
 xwires
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWL15
++ WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWL15
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 BL
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 BLB
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL0
@@ -180,36 +155,8 @@ xwires
 
 * the other 15 cells of each row: two read and two write access gates each; rows 0 to 14 also carry their
 * replica cell's dummy gates (one more on RWL, two on WWL)
-XMrow_rwl0 0 RWL0 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl0 0 WWL0 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl1 0 RWL1 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl1 0 WWL1 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl2 0 RWL2 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl2 0 WWL2 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl3 0 RWL3 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl3 0 WWL3 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl4 0 RWL4 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl4 0 WWL4 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl5 0 RWL5 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl5 0 WWL5 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl6 0 RWL6 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl6 0 WWL6 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl7 0 RWL7 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl7 0 WWL7 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl8 0 RWL8 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl8 0 WWL8 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl9 0 RWL9 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl9 0 WWL9 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl10 0 RWL10 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl10 0 WWL10 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl11 0 RWL11 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl11 0 WWL11 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl12 0 RWL12 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl12 0 WWL12 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl13 0 RWL13 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl13 0 WWL13 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
-XMrow_rwl14 0 RWL14 0 0 sg13_lv_nmos w=6.2u l=0.13u ng=31
-XMrow_wwl14 0 WWL14 0 0 sg13_lv_nmos w=6.4u l=0.13u ng=32
+XMrow_rwlu 0 RWLU 0 0 sg13_lv_nmos w=93u l=0.13u ng=465 $ rows 0 to 14 on RWLU, 15 x 31 gates
+XMrow_wwlu 0 WWLU 0 0 sg13_lv_nmos w=96u l=0.13u ng=480 $ rows 0 to 14 on WWLU, 15 x 32 gates
 XMrow_rwl15 0 RWL15 0 0 sg13_lv_nmos w=6u l=0.13u ng=30
 XMrow_wwl15 0 WWL15 0 0 sg13_lv_nmos w=6u l=0.13u ng=30
 
@@ -237,10 +184,7 @@ cload_dout DOUT 0 5f
 + v(din15)={vdd} v(p7)=0 v(al0)={vdd} v(al1)={vdd} v(al2)={vdd} v(al3)={vdd}
 + v(rd_en)=0 v(wr_en)=0 v(wd_en)=0 v(pchg_n)=0 v(lat_en)=0 v(lat_enb)={vdd}
 + v(rbl0)={vdd} v(rbl1)={vdd} v(rblr)={vdd} v(bl)={vdd} v(blb)={vdd} v(pl)=0 v(plb)={vdd}
-+ v(rwl0)=0 v(rwl1)=0 v(rwl2)=0 v(rwl3)=0 v(rwl4)=0 v(rwl5)=0 v(rwl6)=0 v(rwl7)=0
-+ v(rwl8)=0 v(rwl9)=0 v(rwl10)=0 v(rwl11)=0 v(rwl12)=0 v(rwl13)=0 v(rwl14)=0 v(rwl15)=0
-+ v(wwl0)=0 v(wwl1)=0 v(wwl2)=0 v(wwl3)=0 v(wwl4)=0 v(wwl5)=0 v(wwl6)=0 v(wwl7)=0
-+ v(wwl8)=0 v(wwl9)=0 v(wwl10)=0 v(wwl11)=0 v(wwl12)=0 v(wwl13)=0 v(wwl14)=0 v(wwl15)=0
++ v(rwlu)=0 v(rwl15)=0 v(wwlu)=0 v(wwl15)=0
 
 .save v(clk) v(dout) v(rbl0) v(rbl1) v(lat_enb) v(xsense.trip0) v(xsense.trip1)
 + v(xcell_15.q) v(xcell_15.qb)

@@ -1,9 +1,9 @@
 * energy: read energy at 100% and at 0% correct prediction, 0.9 V
 * The core alone, with PRED held at 0x5A by the bench through sg13g2_buf_2 and every input through sg13g2_buf_2
-* from a bench supply. Rows 0 to 3 hold the pred word and rows 4 to 7 its complement, as the cells' initial states
-* (.ic, held through the operating point); the bench reads them (cycles 0 to 7). The energy is the charge that the
-* core's own supplies (periphery and cell array) deliver over three reads of each kind, each window holding three
-* evaluations and three bitline recharges (in the low phase after each read) of its kind.
+* from a bench supply. Rows 0 to 2 hold the pred word and rows 3 to 5 its complement, as the cells' initial states
+* (.ic, held through the operating point); the bench reads them (cycles 0 to 5). The energy is the charge that the
+* core's own supplies (periphery and cell array) deliver over two reads of each kind, each window holding two
+* evaluations and two bitline recharges (in the low phase after each read) of its kind.
 * tb/check_reads.py (--held-pred) judges every read's 16 DOUT bits and counts reads whose DOUT moves more than once.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
@@ -42,53 +42,20 @@ xdut CLK RE WE A0 A1 A2 A3
 * output loads
 .include stimulus/core_loads.inc
 
-* Latches that no cycle of the run opens start from a defined state, held through the operating point: the
-* output latches at DOUT = 0 (latchb high), the data latches (open only in a write) at DL = 0 (qb high).
-* Left alone, the operating point can put a latch at its balanced point (doc/failures/bench-output-latch-operating-point.rst).
-.ic v(xdut.xsense0.latch)=0 v(xdut.xsense0.latchb)={vdd}
-.ic v(xdut.xsense1.latch)=0 v(xdut.xsense1.latchb)={vdd}
-.ic v(xdut.xsense2.latch)=0 v(xdut.xsense2.latchb)={vdd}
-.ic v(xdut.xsense3.latch)=0 v(xdut.xsense3.latchb)={vdd}
-.ic v(xdut.xsense4.latch)=0 v(xdut.xsense4.latchb)={vdd}
-.ic v(xdut.xsense5.latch)=0 v(xdut.xsense5.latchb)={vdd}
-.ic v(xdut.xsense6.latch)=0 v(xdut.xsense6.latchb)={vdd}
-.ic v(xdut.xsense7.latch)=0 v(xdut.xsense7.latchb)={vdd}
-.ic v(xdut.xsense8.latch)=0 v(xdut.xsense8.latchb)={vdd}
-.ic v(xdut.xsense9.latch)=0 v(xdut.xsense9.latchb)={vdd}
-.ic v(xdut.xsense10.latch)=0 v(xdut.xsense10.latchb)={vdd}
-.ic v(xdut.xsense11.latch)=0 v(xdut.xsense11.latchb)={vdd}
-.ic v(xdut.xsense12.latch)=0 v(xdut.xsense12.latchb)={vdd}
-.ic v(xdut.xsense13.latch)=0 v(xdut.xsense13.latchb)={vdd}
-.ic v(xdut.xsense14.latch)=0 v(xdut.xsense14.latchb)={vdd}
-.ic v(xdut.xsense15.latch)=0 v(xdut.xsense15.latchb)={vdd}
-.ic v(xdut.xdata.xld0.x)=0 v(xdut.xdata.dl0b)={vdd}
-.ic v(xdut.xdata.xld1.x)=0 v(xdut.xdata.dl1b)={vdd}
-.ic v(xdut.xdata.xld2.x)=0 v(xdut.xdata.dl2b)={vdd}
-.ic v(xdut.xdata.xld3.x)=0 v(xdut.xdata.dl3b)={vdd}
-.ic v(xdut.xdata.xld4.x)=0 v(xdut.xdata.dl4b)={vdd}
-.ic v(xdut.xdata.xld5.x)=0 v(xdut.xdata.dl5b)={vdd}
-.ic v(xdut.xdata.xld6.x)=0 v(xdut.xdata.dl6b)={vdd}
-.ic v(xdut.xdata.xld7.x)=0 v(xdut.xdata.dl7b)={vdd}
-.ic v(xdut.xdata.xld8.x)=0 v(xdut.xdata.dl8b)={vdd}
-.ic v(xdut.xdata.xld9.x)=0 v(xdut.xdata.dl9b)={vdd}
-.ic v(xdut.xdata.xld10.x)=0 v(xdut.xdata.dl10b)={vdd}
-.ic v(xdut.xdata.xld11.x)=0 v(xdut.xdata.dl11b)={vdd}
-.ic v(xdut.xdata.xld12.x)=0 v(xdut.xdata.dl12b)={vdd}
-.ic v(xdut.xdata.xld13.x)=0 v(xdut.xdata.dl13b)={vdd}
-.ic v(xdut.xdata.xld14.x)=0 v(xdut.xdata.dl14b)={vdd}
-.ic v(xdut.xdata.xld15.x)=0 v(xdut.xdata.dl15b)={vdd}
+* The output latches start at DOUT = 0 and the data latches (open only in a write) at DL = 0: .ic lines in the
+* stimulus include, from the case's dout and data_latch.
 
 * The run ends just past the last cycle's rising edge, before which check_reads samples the last read's DOUT.
 .tran 0.1n {(cycles-0.4)*tclk}
 
-* charge over the reads of rows 1 to 3 (100%, cycles 1 to 3) and 5 to 7 (0%, cycles 5 to 7)
-.meas tran q_core_100 integ i(vcore) from={1*tclk} to={4*tclk}
-.meas tran q_cell_100 integ i(vcell) from={1*tclk} to={4*tclk}
-.meas tran q_core_0 integ i(vcore) from={5*tclk} to={8*tclk}
-.meas tran q_cell_0 integ i(vcell) from={5*tclk} to={8*tclk}
+* charge over the reads of rows 1 and 2 (100%, cycles 1 and 2) and 4 and 5 (0%, cycles 4 and 5)
+.meas tran q_core_100 integ i(vcore) from={1*tclk} to={3*tclk}
+.meas tran q_cell_100 integ i(vcell) from={1*tclk} to={3*tclk}
+.meas tran q_core_0 integ i(vcore) from={4*tclk} to={6*tclk}
+.meas tran q_cell_0 integ i(vcell) from={4*tclk} to={6*tclk}
 
-.meas tran energy_100_pj param='-(q_core_100 + q_cell_100) * vdd / 3 * 1e12'
-.meas tran energy_0_pj param='-(q_core_0 + q_cell_0) * vdd / 3 * 1e12'
+.meas tran energy_100_pj param='-(q_core_100 + q_cell_100) * vdd / 2 * 1e12'
+.meas tran energy_0_pj param='-(q_core_0 + q_cell_0) * vdd / 2 * 1e12'
 .meas tran ratio param='energy_100_pj / energy_0_pj'
 .meas tran fixed_pj param='energy_100_pj'
 .meas tran per_column_fj param='(energy_0_pj - energy_100_pj) / 16 * 1e3'

@@ -59,28 +59,14 @@ xbuf_pred7 PRED7 rtl_pred7 vdd 0 sg13g2_buf_2
 * output loads
 .include stimulus/output_loads.inc
 
-* Output latches start holding DOUT = 0 (latchb high drives DOUT low). Without a state the operating point at ss
+* Output latches start holding DOUT = 0 (latchb high drives DOUT low), and the data latches DL = 0: .ic lines in
+* the stimulus include, from the case's dout and data_latch. Without a state the operating point at ss
 * put every output latch at its balanced point (latch = latchb = 0.44 V, DOUT at 0.83 V), and bits 7 and 15
 * resolved only in the first write cycle, after the pred lines had moved, which counted as a glitch. In silicon
 * the latch resolves at power-up; DOUT is undefined until the first read.
-.ic v(xcore.xsense0.latch)=0 v(xcore.xsense0.latchb)={vdd}
-.ic v(xcore.xsense1.latch)=0 v(xcore.xsense1.latchb)={vdd}
-.ic v(xcore.xsense2.latch)=0 v(xcore.xsense2.latchb)={vdd}
-.ic v(xcore.xsense3.latch)=0 v(xcore.xsense3.latchb)={vdd}
-.ic v(xcore.xsense4.latch)=0 v(xcore.xsense4.latchb)={vdd}
-.ic v(xcore.xsense5.latch)=0 v(xcore.xsense5.latchb)={vdd}
-.ic v(xcore.xsense6.latch)=0 v(xcore.xsense6.latchb)={vdd}
-.ic v(xcore.xsense7.latch)=0 v(xcore.xsense7.latchb)={vdd}
-.ic v(xcore.xsense8.latch)=0 v(xcore.xsense8.latchb)={vdd}
-.ic v(xcore.xsense9.latch)=0 v(xcore.xsense9.latchb)={vdd}
-.ic v(xcore.xsense10.latch)=0 v(xcore.xsense10.latchb)={vdd}
-.ic v(xcore.xsense11.latch)=0 v(xcore.xsense11.latchb)={vdd}
-.ic v(xcore.xsense12.latch)=0 v(xcore.xsense12.latchb)={vdd}
-.ic v(xcore.xsense13.latch)=0 v(xcore.xsense13.latchb)={vdd}
-.ic v(xcore.xsense14.latch)=0 v(xcore.xsense14.latchb)={vdd}
-.ic v(xcore.xsense15.latch)=0 v(xcore.xsense15.latchb)={vdd}
 
-.tran 0.1n {(cycles+0.3)*tclk}
+* The run ends just past the last cycle's rising edge, before which check_reads takes the last PRED.
+.tran 0.1n {(cycles-0.4)*tclk}
 
 .control
 * With an XSPICE device in the circuit ngspice lowers trtol from its default of 7 to 1 for the whole circuit,

@@ -35,72 +35,9 @@ xcore1 in_clk in_low in_low in_low in_low in_low in_low
 .include stimulus/leakage_core0.inc
 .include stimulus/leakage_core1.inc
 * Latches that nothing opens start from a defined state: each core's output latches holding its data as a read
-* would leave them, and its data latches holding its DIN. Left alone, the operating point can put a latch at its
-* balanced point (doc/failures/bench-output-latch-operating-point.rst).
-.ic v(xcore0.xsense0.latch)=0 v(xcore0.xsense0.latchb)={vdd}
-.ic v(xcore0.xsense1.latch)=0 v(xcore0.xsense1.latchb)={vdd}
-.ic v(xcore0.xsense2.latch)=0 v(xcore0.xsense2.latchb)={vdd}
-.ic v(xcore0.xsense3.latch)=0 v(xcore0.xsense3.latchb)={vdd}
-.ic v(xcore0.xsense4.latch)=0 v(xcore0.xsense4.latchb)={vdd}
-.ic v(xcore0.xsense5.latch)=0 v(xcore0.xsense5.latchb)={vdd}
-.ic v(xcore0.xsense6.latch)=0 v(xcore0.xsense6.latchb)={vdd}
-.ic v(xcore0.xsense7.latch)=0 v(xcore0.xsense7.latchb)={vdd}
-.ic v(xcore0.xsense8.latch)=0 v(xcore0.xsense8.latchb)={vdd}
-.ic v(xcore0.xsense9.latch)=0 v(xcore0.xsense9.latchb)={vdd}
-.ic v(xcore0.xsense10.latch)=0 v(xcore0.xsense10.latchb)={vdd}
-.ic v(xcore0.xsense11.latch)=0 v(xcore0.xsense11.latchb)={vdd}
-.ic v(xcore0.xsense12.latch)=0 v(xcore0.xsense12.latchb)={vdd}
-.ic v(xcore0.xsense13.latch)=0 v(xcore0.xsense13.latchb)={vdd}
-.ic v(xcore0.xsense14.latch)=0 v(xcore0.xsense14.latchb)={vdd}
-.ic v(xcore0.xsense15.latch)=0 v(xcore0.xsense15.latchb)={vdd}
-.ic v(xcore0.xdata.xld0.x)=0 v(xcore0.xdata.dl0b)={vdd}
-.ic v(xcore0.xdata.xld1.x)=0 v(xcore0.xdata.dl1b)={vdd}
-.ic v(xcore0.xdata.xld2.x)=0 v(xcore0.xdata.dl2b)={vdd}
-.ic v(xcore0.xdata.xld3.x)=0 v(xcore0.xdata.dl3b)={vdd}
-.ic v(xcore0.xdata.xld4.x)=0 v(xcore0.xdata.dl4b)={vdd}
-.ic v(xcore0.xdata.xld5.x)=0 v(xcore0.xdata.dl5b)={vdd}
-.ic v(xcore0.xdata.xld6.x)=0 v(xcore0.xdata.dl6b)={vdd}
-.ic v(xcore0.xdata.xld7.x)=0 v(xcore0.xdata.dl7b)={vdd}
-.ic v(xcore0.xdata.xld8.x)=0 v(xcore0.xdata.dl8b)={vdd}
-.ic v(xcore0.xdata.xld9.x)=0 v(xcore0.xdata.dl9b)={vdd}
-.ic v(xcore0.xdata.xld10.x)=0 v(xcore0.xdata.dl10b)={vdd}
-.ic v(xcore0.xdata.xld11.x)=0 v(xcore0.xdata.dl11b)={vdd}
-.ic v(xcore0.xdata.xld12.x)=0 v(xcore0.xdata.dl12b)={vdd}
-.ic v(xcore0.xdata.xld13.x)=0 v(xcore0.xdata.dl13b)={vdd}
-.ic v(xcore0.xdata.xld14.x)=0 v(xcore0.xdata.dl14b)={vdd}
-.ic v(xcore0.xdata.xld15.x)=0 v(xcore0.xdata.dl15b)={vdd}
-.ic v(xcore1.xsense0.latch)={vdd} v(xcore1.xsense0.latchb)=0
-.ic v(xcore1.xsense1.latch)={vdd} v(xcore1.xsense1.latchb)=0
-.ic v(xcore1.xsense2.latch)={vdd} v(xcore1.xsense2.latchb)=0
-.ic v(xcore1.xsense3.latch)={vdd} v(xcore1.xsense3.latchb)=0
-.ic v(xcore1.xsense4.latch)={vdd} v(xcore1.xsense4.latchb)=0
-.ic v(xcore1.xsense5.latch)={vdd} v(xcore1.xsense5.latchb)=0
-.ic v(xcore1.xsense6.latch)={vdd} v(xcore1.xsense6.latchb)=0
-.ic v(xcore1.xsense7.latch)={vdd} v(xcore1.xsense7.latchb)=0
-.ic v(xcore1.xsense8.latch)={vdd} v(xcore1.xsense8.latchb)=0
-.ic v(xcore1.xsense9.latch)={vdd} v(xcore1.xsense9.latchb)=0
-.ic v(xcore1.xsense10.latch)={vdd} v(xcore1.xsense10.latchb)=0
-.ic v(xcore1.xsense11.latch)={vdd} v(xcore1.xsense11.latchb)=0
-.ic v(xcore1.xsense12.latch)={vdd} v(xcore1.xsense12.latchb)=0
-.ic v(xcore1.xsense13.latch)={vdd} v(xcore1.xsense13.latchb)=0
-.ic v(xcore1.xsense14.latch)={vdd} v(xcore1.xsense14.latchb)=0
-.ic v(xcore1.xsense15.latch)={vdd} v(xcore1.xsense15.latchb)=0
-.ic v(xcore1.xdata.xld0.x)={vdd} v(xcore1.xdata.dl0b)=0
-.ic v(xcore1.xdata.xld1.x)={vdd} v(xcore1.xdata.dl1b)=0
-.ic v(xcore1.xdata.xld2.x)={vdd} v(xcore1.xdata.dl2b)=0
-.ic v(xcore1.xdata.xld3.x)={vdd} v(xcore1.xdata.dl3b)=0
-.ic v(xcore1.xdata.xld4.x)={vdd} v(xcore1.xdata.dl4b)=0
-.ic v(xcore1.xdata.xld5.x)={vdd} v(xcore1.xdata.dl5b)=0
-.ic v(xcore1.xdata.xld6.x)={vdd} v(xcore1.xdata.dl6b)=0
-.ic v(xcore1.xdata.xld7.x)={vdd} v(xcore1.xdata.dl7b)=0
-.ic v(xcore1.xdata.xld8.x)={vdd} v(xcore1.xdata.dl8b)=0
-.ic v(xcore1.xdata.xld9.x)={vdd} v(xcore1.xdata.dl9b)=0
-.ic v(xcore1.xdata.xld10.x)={vdd} v(xcore1.xdata.dl10b)=0
-.ic v(xcore1.xdata.xld11.x)={vdd} v(xcore1.xdata.dl11b)=0
-.ic v(xcore1.xdata.xld12.x)={vdd} v(xcore1.xdata.dl12b)=0
-.ic v(xcore1.xdata.xld13.x)={vdd} v(xcore1.xdata.dl13b)=0
-.ic v(xcore1.xdata.xld14.x)={vdd} v(xcore1.xdata.dl14b)=0
-.ic v(xcore1.xdata.xld15.x)={vdd} v(xcore1.xdata.dl15b)=0
+* would leave them, and its data latches holding its DIN, by .ic lines in the two includes above, from the cases'
+* dout and data_latch. Left alone, the operating point can put a latch at its balanced point
+* (doc/failures/bench-output-latch-operating-point.rst).
 
 .save i(vcore0) i(vcorecell0) i(vcore1) i(vcorecell1)
 + v(xcore0.xarray.xcell_0_0.q) v(xcore0.xarray.xcell_15_15.q) v(xcore0.xarray.xcell_7_7.q)

@@ -40,40 +40,8 @@ xdut CLK RST_N RE WE A0 A1 A2 A3
 .include stimulus/output_loads.inc
 
 * Latches that the reset cycle does not set start from a defined state, held through the operating point: the
-* output latches at DOUT = 0 (latchb high), the data latches (open only in a write) at DL = 0 (qb high).
-* Left alone, the operating point can put a latch at its balanced point (doc/failures/bench-output-latch-operating-point.rst).
-.ic v(xdut.xcore.xsense0.latch)=0 v(xdut.xcore.xsense0.latchb)={vdd}
-.ic v(xdut.xcore.xsense1.latch)=0 v(xdut.xcore.xsense1.latchb)={vdd}
-.ic v(xdut.xcore.xsense2.latch)=0 v(xdut.xcore.xsense2.latchb)={vdd}
-.ic v(xdut.xcore.xsense3.latch)=0 v(xdut.xcore.xsense3.latchb)={vdd}
-.ic v(xdut.xcore.xsense4.latch)=0 v(xdut.xcore.xsense4.latchb)={vdd}
-.ic v(xdut.xcore.xsense5.latch)=0 v(xdut.xcore.xsense5.latchb)={vdd}
-.ic v(xdut.xcore.xsense6.latch)=0 v(xdut.xcore.xsense6.latchb)={vdd}
-.ic v(xdut.xcore.xsense7.latch)=0 v(xdut.xcore.xsense7.latchb)={vdd}
-.ic v(xdut.xcore.xsense8.latch)=0 v(xdut.xcore.xsense8.latchb)={vdd}
-.ic v(xdut.xcore.xsense9.latch)=0 v(xdut.xcore.xsense9.latchb)={vdd}
-.ic v(xdut.xcore.xsense10.latch)=0 v(xdut.xcore.xsense10.latchb)={vdd}
-.ic v(xdut.xcore.xsense11.latch)=0 v(xdut.xcore.xsense11.latchb)={vdd}
-.ic v(xdut.xcore.xsense12.latch)=0 v(xdut.xcore.xsense12.latchb)={vdd}
-.ic v(xdut.xcore.xsense13.latch)=0 v(xdut.xcore.xsense13.latchb)={vdd}
-.ic v(xdut.xcore.xsense14.latch)=0 v(xdut.xcore.xsense14.latchb)={vdd}
-.ic v(xdut.xcore.xsense15.latch)=0 v(xdut.xcore.xsense15.latchb)={vdd}
-.ic v(xdut.xcore.xdata.xld0.x)=0 v(xdut.xcore.xdata.dl0b)={vdd}
-.ic v(xdut.xcore.xdata.xld1.x)=0 v(xdut.xcore.xdata.dl1b)={vdd}
-.ic v(xdut.xcore.xdata.xld2.x)=0 v(xdut.xcore.xdata.dl2b)={vdd}
-.ic v(xdut.xcore.xdata.xld3.x)=0 v(xdut.xcore.xdata.dl3b)={vdd}
-.ic v(xdut.xcore.xdata.xld4.x)=0 v(xdut.xcore.xdata.dl4b)={vdd}
-.ic v(xdut.xcore.xdata.xld5.x)=0 v(xdut.xcore.xdata.dl5b)={vdd}
-.ic v(xdut.xcore.xdata.xld6.x)=0 v(xdut.xcore.xdata.dl6b)={vdd}
-.ic v(xdut.xcore.xdata.xld7.x)=0 v(xdut.xcore.xdata.dl7b)={vdd}
-.ic v(xdut.xcore.xdata.xld8.x)=0 v(xdut.xcore.xdata.dl8b)={vdd}
-.ic v(xdut.xcore.xdata.xld9.x)=0 v(xdut.xcore.xdata.dl9b)={vdd}
-.ic v(xdut.xcore.xdata.xld10.x)=0 v(xdut.xcore.xdata.dl10b)={vdd}
-.ic v(xdut.xcore.xdata.xld11.x)=0 v(xdut.xcore.xdata.dl11b)={vdd}
-.ic v(xdut.xcore.xdata.xld12.x)=0 v(xdut.xcore.xdata.dl12b)={vdd}
-.ic v(xdut.xcore.xdata.xld13.x)=0 v(xdut.xcore.xdata.dl13b)={vdd}
-.ic v(xdut.xcore.xdata.xld14.x)=0 v(xdut.xcore.xdata.dl14b)={vdd}
-.ic v(xdut.xcore.xdata.xld15.x)=0 v(xdut.xcore.xdata.dl15b)={vdd}
+* output latches at DOUT = 0 and the data latches (open only in a write) at DL = 0, by .ic lines in the stimulus
+* include from the case's dout and data_latch (doc/failures/bench-output-latch-operating-point.rst).
 
 .tran 0.1n {(cycles+0.3)*tclk}
 

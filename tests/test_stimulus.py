@@ -70,7 +70,7 @@ def test_committed_includes_are_what_the_generator_types(tmp_path):
                             text=True)
     assert result.returncode == 0, result.stderr
     made = sorted(os.listdir(tmp_path))
-    assert len(made) == 12
+    assert len(made) == 13
     for name in made:
         with open(tmp_path / name) as new, open(os.path.join(ROOT, "tb", "stimulus", name)) as old:
             assert new.read() == old.read(), name
@@ -86,3 +86,29 @@ def test_preload_as_ic_sets_each_cell_of_the_named_array():
     assert ".ic v(xdut.xarray.xcell_2_1.q)={0*vdd} v(xdut.xarray.xcell_2_1.qb)={1*vdd}" in lines
     assert ".ic v(xdut.xarray.xcell_0_0.q)={0*vdd} v(xdut.xarray.xcell_0_0.qb)={1*vdd}" in lines
     assert ".nodeset" not in text
+
+
+def test_latch_states_follow_dout_and_data_latch_bit_by_bit():
+    case = cases.parse("dout 0003\ndata_latch 8000\nidle\n")
+    lines = stimulus.latches(case, "xdut")
+    assert len(lines) == 32
+    # DOUT bits 0 and 1 high (latch high, latchb low), bit 2 low; data latch bit 15 high, bit 0 low
+    assert ".ic v(xdut.xsense0.latch)={1*vdd} v(xdut.xsense0.latchb)={0*vdd}" in lines
+    assert ".ic v(xdut.xsense1.latch)={1*vdd} v(xdut.xsense1.latchb)={0*vdd}" in lines
+    assert ".ic v(xdut.xsense2.latch)={0*vdd} v(xdut.xsense2.latchb)={1*vdd}" in lines
+    assert ".ic v(xdut.xsense15.latch)={0*vdd} v(xdut.xsense15.latchb)={1*vdd}" in lines
+    assert ".ic v(xdut.xdata.xld15.x)={1*vdd} v(xdut.xdata.dl15b)={0*vdd}" in lines
+    assert ".ic v(xdut.xdata.xld0.x)={0*vdd} v(xdut.xdata.dl0b)={1*vdd}" in lines
+
+
+def test_latch_states_default_to_zero_and_only_with_a_core():
+    case = cases.parse("idle\n")
+    assert (case.dout, case.data_latch) == (0, 0)
+    assert ".ic v(xcore.xsense3.latch)={0*vdd} v(xcore.xsense3.latchb)={1*vdd}" in stimulus.latches(case, "xcore")
+    assert "xsense" not in stimulus.write(case, "core", "idle.case")
+
+
+@pytest.mark.parametrize("text", ["dout 12345\nidle\n", "dout\nidle\n", "data_latch zz\nidle\n", "dout 1 2\nidle\n"])
+def test_garbled_latch_state_fails(text):
+    with pytest.raises(cases.CaseError):
+        cases.parse(text)

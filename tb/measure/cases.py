@@ -8,6 +8,8 @@ A case file holds one operation a line, each taking one clock cycle, in the macr
     idle
     nsel N                NSEL from the next cycle on (takes no cycle)
     preload ROW WORD      the row's content at the start, set by initial condition (takes no cycle)
+    dout WORD             the word that the output latches hold at the start, as the last read left it (no cycle)
+    data_latch WORD       the word that the write data latches hold at the start (no cycle)
 
 Blank lines and lines starting with # are skipped. Anything else is an error.
 """
@@ -28,6 +30,8 @@ class Cycle:
 class Case:
     cycles: list
     preload: dict           # row -> word
+    dout: int = 0           # output latches at the start
+    data_latch: int = 0     # write data latches at the start
 
 
 class CaseError(ValueError):
@@ -35,7 +39,7 @@ class CaseError(ValueError):
 
 
 def parse(text, name="case"):
-    cycles, preload, nsel = [], {}, 0
+    cycles, preload, nsel, start = [], {}, 0, {"dout": 0, "data_latch": 0}
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
@@ -63,11 +67,13 @@ def parse(text, name="case"):
             nsel = int(words[1])
         elif words[0] == "preload" and len(words) == 3:
             preload[row(words[1])] = data(words[2])
+        elif words[0] in start and len(words) == 2:
+            start[words[0]] = data(words[1])
         else:
             raise CaseError(f"{where}: cannot read {raw.strip()!r}")
     if not cycles:
         raise CaseError(f"{name}: no cycles")
-    return Case(cycles, preload)
+    return Case(cycles, preload, **start)
 
 
 def load(path):

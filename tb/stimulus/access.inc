@@ -1,15 +1,15 @@
-* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/access.case --pins core --array xdut.xarray --card .ic OUT`; do not edit. Input sources of access.case
-vstim_re stim_re 0 pwl(0 {1*vdd})
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/access.case --pins core --array xdut.xarray --card .ic --core xdut OUT`; do not edit. Input sources of access.case
+vstim_re stim_re 0 pwl(0 {1*vdd} {1.5*tclk+thold} {1*vdd} {1.5*tclk+thold+tedge} {0*vdd})
 xbuf_re RE stim_re vbench 0 sg13g2_buf_2
 vstim_we stim_we 0 pwl(0 {0*vdd})
 xbuf_we WE stim_we vbench 0 sg13g2_buf_2
-vstim_a0 stim_a0 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd})
+vstim_a0 stim_a0 0 pwl(0 {1*vdd} {1.5*tclk+thold} {1*vdd} {1.5*tclk+thold+tedge} {0*vdd})
 xbuf_a0 A0 stim_a0 vbench 0 sg13g2_buf_2
-vstim_a1 stim_a1 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd})
+vstim_a1 stim_a1 0 pwl(0 {1*vdd} {1.5*tclk+thold} {1*vdd} {1.5*tclk+thold+tedge} {0*vdd})
 xbuf_a1 A1 stim_a1 vbench 0 sg13g2_buf_2
-vstim_a2 stim_a2 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd})
+vstim_a2 stim_a2 0 pwl(0 {1*vdd} {1.5*tclk+thold} {1*vdd} {1.5*tclk+thold+tedge} {0*vdd})
 xbuf_a2 A2 stim_a2 vbench 0 sg13g2_buf_2
-vstim_a3 stim_a3 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd})
+vstim_a3 stim_a3 0 pwl(0 {1*vdd} {1.5*tclk+thold} {1*vdd} {1.5*tclk+thold+tedge} {0*vdd})
 xbuf_a3 A3 stim_a3 vbench 0 sg13g2_buf_2
 vstim_din0 stim_din0 0 pwl(0 {0*vdd})
 xbuf_din0 DIN0 stim_din0 vbench 0 sg13g2_buf_2
@@ -43,18 +43,18 @@ vstim_din14 stim_din14 0 pwl(0 {0*vdd})
 xbuf_din14 DIN14 stim_din14 vbench 0 sg13g2_buf_2
 vstim_din15 stim_din15 0 pwl(0 {0*vdd})
 xbuf_din15 DIN15 stim_din15 vbench 0 sg13g2_buf_2
-.ic v(xdut.xarray.xcell_0_0.q)={1*vdd} v(xdut.xarray.xcell_0_0.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_0_1.q)={1*vdd} v(xdut.xarray.xcell_0_1.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_0_2.q)={1*vdd} v(xdut.xarray.xcell_0_2.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_0_3.q)={1*vdd} v(xdut.xarray.xcell_0_3.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_0_0.q)={0*vdd} v(xdut.xarray.xcell_0_0.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_0_1.q)={0*vdd} v(xdut.xarray.xcell_0_1.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_0_2.q)={0*vdd} v(xdut.xarray.xcell_0_2.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_0_3.q)={0*vdd} v(xdut.xarray.xcell_0_3.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_0_4.q)={0*vdd} v(xdut.xarray.xcell_0_4.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_0_5.q)={0*vdd} v(xdut.xarray.xcell_0_5.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_0_6.q)={0*vdd} v(xdut.xarray.xcell_0_6.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_0_7.q)={0*vdd} v(xdut.xarray.xcell_0_7.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_0_8.q)={1*vdd} v(xdut.xarray.xcell_0_8.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_0_9.q)={1*vdd} v(xdut.xarray.xcell_0_9.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_0_10.q)={1*vdd} v(xdut.xarray.xcell_0_10.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_0_11.q)={1*vdd} v(xdut.xarray.xcell_0_11.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_0_8.q)={0*vdd} v(xdut.xarray.xcell_0_8.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_0_9.q)={0*vdd} v(xdut.xarray.xcell_0_9.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_0_10.q)={0*vdd} v(xdut.xarray.xcell_0_10.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_0_11.q)={0*vdd} v(xdut.xarray.xcell_0_11.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_0_12.q)={0*vdd} v(xdut.xarray.xcell_0_12.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_0_13.q)={0*vdd} v(xdut.xarray.xcell_0_13.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_0_14.q)={0*vdd} v(xdut.xarray.xcell_0_14.qb)={1*vdd}
@@ -299,4 +299,36 @@ xbuf_din15 DIN15 stim_din15 vbench 0 sg13g2_buf_2
 .ic v(xdut.xarray.xcell_15_13.q)={1*vdd} v(xdut.xarray.xcell_15_13.qb)={0*vdd}
 .ic v(xdut.xarray.xcell_15_14.q)={1*vdd} v(xdut.xarray.xcell_15_14.qb)={0*vdd}
 .ic v(xdut.xarray.xcell_15_15.q)={1*vdd} v(xdut.xarray.xcell_15_15.qb)={0*vdd}
+.ic v(xdut.xsense0.latch)={1*vdd} v(xdut.xsense0.latchb)={0*vdd}
+.ic v(xdut.xsense1.latch)={1*vdd} v(xdut.xsense1.latchb)={0*vdd}
+.ic v(xdut.xsense2.latch)={1*vdd} v(xdut.xsense2.latchb)={0*vdd}
+.ic v(xdut.xsense3.latch)={1*vdd} v(xdut.xsense3.latchb)={0*vdd}
+.ic v(xdut.xsense4.latch)={0*vdd} v(xdut.xsense4.latchb)={1*vdd}
+.ic v(xdut.xsense5.latch)={0*vdd} v(xdut.xsense5.latchb)={1*vdd}
+.ic v(xdut.xsense6.latch)={0*vdd} v(xdut.xsense6.latchb)={1*vdd}
+.ic v(xdut.xsense7.latch)={0*vdd} v(xdut.xsense7.latchb)={1*vdd}
+.ic v(xdut.xsense8.latch)={1*vdd} v(xdut.xsense8.latchb)={0*vdd}
+.ic v(xdut.xsense9.latch)={1*vdd} v(xdut.xsense9.latchb)={0*vdd}
+.ic v(xdut.xsense10.latch)={1*vdd} v(xdut.xsense10.latchb)={0*vdd}
+.ic v(xdut.xsense11.latch)={1*vdd} v(xdut.xsense11.latchb)={0*vdd}
+.ic v(xdut.xsense12.latch)={0*vdd} v(xdut.xsense12.latchb)={1*vdd}
+.ic v(xdut.xsense13.latch)={0*vdd} v(xdut.xsense13.latchb)={1*vdd}
+.ic v(xdut.xsense14.latch)={0*vdd} v(xdut.xsense14.latchb)={1*vdd}
+.ic v(xdut.xsense15.latch)={0*vdd} v(xdut.xsense15.latchb)={1*vdd}
+.ic v(xdut.xdata.xld0.x)={0*vdd} v(xdut.xdata.dl0b)={1*vdd}
+.ic v(xdut.xdata.xld1.x)={0*vdd} v(xdut.xdata.dl1b)={1*vdd}
+.ic v(xdut.xdata.xld2.x)={0*vdd} v(xdut.xdata.dl2b)={1*vdd}
+.ic v(xdut.xdata.xld3.x)={0*vdd} v(xdut.xdata.dl3b)={1*vdd}
+.ic v(xdut.xdata.xld4.x)={0*vdd} v(xdut.xdata.dl4b)={1*vdd}
+.ic v(xdut.xdata.xld5.x)={0*vdd} v(xdut.xdata.dl5b)={1*vdd}
+.ic v(xdut.xdata.xld6.x)={0*vdd} v(xdut.xdata.dl6b)={1*vdd}
+.ic v(xdut.xdata.xld7.x)={0*vdd} v(xdut.xdata.dl7b)={1*vdd}
+.ic v(xdut.xdata.xld8.x)={0*vdd} v(xdut.xdata.dl8b)={1*vdd}
+.ic v(xdut.xdata.xld9.x)={0*vdd} v(xdut.xdata.dl9b)={1*vdd}
+.ic v(xdut.xdata.xld10.x)={0*vdd} v(xdut.xdata.dl10b)={1*vdd}
+.ic v(xdut.xdata.xld11.x)={0*vdd} v(xdut.xdata.dl11b)={1*vdd}
+.ic v(xdut.xdata.xld12.x)={0*vdd} v(xdut.xdata.dl12b)={1*vdd}
+.ic v(xdut.xdata.xld13.x)={0*vdd} v(xdut.xdata.dl13b)={1*vdd}
+.ic v(xdut.xdata.xld14.x)={0*vdd} v(xdut.xdata.dl14b)={1*vdd}
+.ic v(xdut.xdata.xld15.x)={0*vdd} v(xdut.xdata.dl15b)={1*vdd}
 .param cycles=3

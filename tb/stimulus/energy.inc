@@ -1,13 +1,13 @@
-* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/energy.case --pins core --array xdut.xarray --card .ic OUT`; do not edit. Input sources of energy.case
-vstim_re stim_re 0 pwl(0 {1*vdd} {7.5*tclk+thold} {1*vdd} {7.5*tclk+thold+tedge} {0*vdd})
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/energy.case --pins core --array xdut.xarray --card .ic --core xdut OUT`; do not edit. Input sources of energy.case
+vstim_re stim_re 0 pwl(0 {1*vdd} {5.5*tclk+thold} {1*vdd} {5.5*tclk+thold+tedge} {0*vdd})
 xbuf_re RE stim_re vbench 0 sg13g2_buf_2
 vstim_we stim_we 0 pwl(0 {0*vdd})
 xbuf_we WE stim_we vbench 0 sg13g2_buf_2
-vstim_a0 stim_a0 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd} {1.5*tclk+thold} {1*vdd} {1.5*tclk+thold+tedge} {0*vdd} {2.5*tclk+thold} {0*vdd} {2.5*tclk+thold+tedge} {1*vdd} {3.5*tclk+thold} {1*vdd} {3.5*tclk+thold+tedge} {0*vdd} {4.5*tclk+thold} {0*vdd} {4.5*tclk+thold+tedge} {1*vdd} {5.5*tclk+thold} {1*vdd} {5.5*tclk+thold+tedge} {0*vdd} {6.5*tclk+thold} {0*vdd} {6.5*tclk+thold+tedge} {1*vdd} {7.5*tclk+thold} {1*vdd} {7.5*tclk+thold+tedge} {0*vdd})
+vstim_a0 stim_a0 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd} {1.5*tclk+thold} {1*vdd} {1.5*tclk+thold+tedge} {0*vdd} {2.5*tclk+thold} {0*vdd} {2.5*tclk+thold+tedge} {1*vdd} {3.5*tclk+thold} {1*vdd} {3.5*tclk+thold+tedge} {0*vdd} {4.5*tclk+thold} {0*vdd} {4.5*tclk+thold+tedge} {1*vdd} {5.5*tclk+thold} {1*vdd} {5.5*tclk+thold+tedge} {0*vdd})
 xbuf_a0 A0 stim_a0 vbench 0 sg13g2_buf_2
-vstim_a1 stim_a1 0 pwl(0 {0*vdd} {1.5*tclk+thold} {0*vdd} {1.5*tclk+thold+tedge} {1*vdd} {3.5*tclk+thold} {1*vdd} {3.5*tclk+thold+tedge} {0*vdd} {5.5*tclk+thold} {0*vdd} {5.5*tclk+thold+tedge} {1*vdd} {7.5*tclk+thold} {1*vdd} {7.5*tclk+thold+tedge} {0*vdd})
+vstim_a1 stim_a1 0 pwl(0 {0*vdd} {1.5*tclk+thold} {0*vdd} {1.5*tclk+thold+tedge} {1*vdd} {3.5*tclk+thold} {1*vdd} {3.5*tclk+thold+tedge} {0*vdd})
 xbuf_a1 A1 stim_a1 vbench 0 sg13g2_buf_2
-vstim_a2 stim_a2 0 pwl(0 {0*vdd} {3.5*tclk+thold} {0*vdd} {3.5*tclk+thold+tedge} {1*vdd} {7.5*tclk+thold} {1*vdd} {7.5*tclk+thold+tedge} {0*vdd})
+vstim_a2 stim_a2 0 pwl(0 {0*vdd} {3.5*tclk+thold} {0*vdd} {3.5*tclk+thold+tedge} {1*vdd} {5.5*tclk+thold} {1*vdd} {5.5*tclk+thold+tedge} {0*vdd})
 xbuf_a2 A2 stim_a2 vbench 0 sg13g2_buf_2
 vstim_a3 stim_a3 0 pwl(0 {0*vdd})
 xbuf_a3 A3 stim_a3 vbench 0 sg13g2_buf_2
@@ -91,22 +91,22 @@ xbuf_din15 DIN15 stim_din15 vbench 0 sg13g2_buf_2
 .ic v(xdut.xarray.xcell_2_13.q)={0*vdd} v(xdut.xarray.xcell_2_13.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_2_14.q)={1*vdd} v(xdut.xarray.xcell_2_14.qb)={0*vdd}
 .ic v(xdut.xarray.xcell_2_15.q)={0*vdd} v(xdut.xarray.xcell_2_15.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_3_0.q)={0*vdd} v(xdut.xarray.xcell_3_0.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_3_1.q)={1*vdd} v(xdut.xarray.xcell_3_1.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_3_2.q)={0*vdd} v(xdut.xarray.xcell_3_2.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_3_3.q)={1*vdd} v(xdut.xarray.xcell_3_3.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_3_4.q)={1*vdd} v(xdut.xarray.xcell_3_4.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_3_5.q)={0*vdd} v(xdut.xarray.xcell_3_5.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_3_6.q)={1*vdd} v(xdut.xarray.xcell_3_6.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_3_7.q)={0*vdd} v(xdut.xarray.xcell_3_7.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_3_8.q)={0*vdd} v(xdut.xarray.xcell_3_8.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_3_9.q)={1*vdd} v(xdut.xarray.xcell_3_9.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_3_10.q)={0*vdd} v(xdut.xarray.xcell_3_10.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_3_11.q)={1*vdd} v(xdut.xarray.xcell_3_11.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_3_12.q)={1*vdd} v(xdut.xarray.xcell_3_12.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_3_13.q)={0*vdd} v(xdut.xarray.xcell_3_13.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_3_14.q)={1*vdd} v(xdut.xarray.xcell_3_14.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_3_15.q)={0*vdd} v(xdut.xarray.xcell_3_15.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_0.q)={1*vdd} v(xdut.xarray.xcell_3_0.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_3_1.q)={0*vdd} v(xdut.xarray.xcell_3_1.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_2.q)={1*vdd} v(xdut.xarray.xcell_3_2.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_3_3.q)={0*vdd} v(xdut.xarray.xcell_3_3.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_4.q)={0*vdd} v(xdut.xarray.xcell_3_4.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_5.q)={1*vdd} v(xdut.xarray.xcell_3_5.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_3_6.q)={0*vdd} v(xdut.xarray.xcell_3_6.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_7.q)={1*vdd} v(xdut.xarray.xcell_3_7.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_3_8.q)={1*vdd} v(xdut.xarray.xcell_3_8.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_3_9.q)={0*vdd} v(xdut.xarray.xcell_3_9.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_10.q)={1*vdd} v(xdut.xarray.xcell_3_10.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_3_11.q)={0*vdd} v(xdut.xarray.xcell_3_11.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_12.q)={0*vdd} v(xdut.xarray.xcell_3_12.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_13.q)={1*vdd} v(xdut.xarray.xcell_3_13.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_3_14.q)={0*vdd} v(xdut.xarray.xcell_3_14.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_3_15.q)={1*vdd} v(xdut.xarray.xcell_3_15.qb)={0*vdd}
 .ic v(xdut.xarray.xcell_4_0.q)={1*vdd} v(xdut.xarray.xcell_4_0.qb)={0*vdd}
 .ic v(xdut.xarray.xcell_4_1.q)={0*vdd} v(xdut.xarray.xcell_4_1.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_4_2.q)={1*vdd} v(xdut.xarray.xcell_4_2.qb)={0*vdd}
@@ -139,38 +139,38 @@ xbuf_din15 DIN15 stim_din15 vbench 0 sg13g2_buf_2
 .ic v(xdut.xarray.xcell_5_13.q)={1*vdd} v(xdut.xarray.xcell_5_13.qb)={0*vdd}
 .ic v(xdut.xarray.xcell_5_14.q)={0*vdd} v(xdut.xarray.xcell_5_14.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_5_15.q)={1*vdd} v(xdut.xarray.xcell_5_15.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_6_0.q)={1*vdd} v(xdut.xarray.xcell_6_0.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_6_0.q)={0*vdd} v(xdut.xarray.xcell_6_0.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_6_1.q)={0*vdd} v(xdut.xarray.xcell_6_1.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_6_2.q)={1*vdd} v(xdut.xarray.xcell_6_2.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_6_2.q)={0*vdd} v(xdut.xarray.xcell_6_2.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_6_3.q)={0*vdd} v(xdut.xarray.xcell_6_3.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_6_4.q)={0*vdd} v(xdut.xarray.xcell_6_4.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_6_5.q)={1*vdd} v(xdut.xarray.xcell_6_5.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_6_5.q)={0*vdd} v(xdut.xarray.xcell_6_5.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_6_6.q)={0*vdd} v(xdut.xarray.xcell_6_6.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_6_7.q)={1*vdd} v(xdut.xarray.xcell_6_7.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_6_8.q)={1*vdd} v(xdut.xarray.xcell_6_8.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_6_7.q)={0*vdd} v(xdut.xarray.xcell_6_7.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_6_8.q)={0*vdd} v(xdut.xarray.xcell_6_8.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_6_9.q)={0*vdd} v(xdut.xarray.xcell_6_9.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_6_10.q)={1*vdd} v(xdut.xarray.xcell_6_10.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_6_10.q)={0*vdd} v(xdut.xarray.xcell_6_10.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_6_11.q)={0*vdd} v(xdut.xarray.xcell_6_11.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_6_12.q)={0*vdd} v(xdut.xarray.xcell_6_12.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_6_13.q)={1*vdd} v(xdut.xarray.xcell_6_13.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_6_13.q)={0*vdd} v(xdut.xarray.xcell_6_13.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_6_14.q)={0*vdd} v(xdut.xarray.xcell_6_14.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_6_15.q)={1*vdd} v(xdut.xarray.xcell_6_15.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_7_0.q)={1*vdd} v(xdut.xarray.xcell_7_0.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_6_15.q)={0*vdd} v(xdut.xarray.xcell_6_15.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_7_0.q)={0*vdd} v(xdut.xarray.xcell_7_0.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_7_1.q)={0*vdd} v(xdut.xarray.xcell_7_1.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_7_2.q)={1*vdd} v(xdut.xarray.xcell_7_2.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_7_2.q)={0*vdd} v(xdut.xarray.xcell_7_2.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_7_3.q)={0*vdd} v(xdut.xarray.xcell_7_3.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_7_4.q)={0*vdd} v(xdut.xarray.xcell_7_4.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_7_5.q)={1*vdd} v(xdut.xarray.xcell_7_5.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_7_5.q)={0*vdd} v(xdut.xarray.xcell_7_5.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_7_6.q)={0*vdd} v(xdut.xarray.xcell_7_6.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_7_7.q)={1*vdd} v(xdut.xarray.xcell_7_7.qb)={0*vdd}
-.ic v(xdut.xarray.xcell_7_8.q)={1*vdd} v(xdut.xarray.xcell_7_8.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_7_7.q)={0*vdd} v(xdut.xarray.xcell_7_7.qb)={1*vdd}
+.ic v(xdut.xarray.xcell_7_8.q)={0*vdd} v(xdut.xarray.xcell_7_8.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_7_9.q)={0*vdd} v(xdut.xarray.xcell_7_9.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_7_10.q)={1*vdd} v(xdut.xarray.xcell_7_10.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_7_10.q)={0*vdd} v(xdut.xarray.xcell_7_10.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_7_11.q)={0*vdd} v(xdut.xarray.xcell_7_11.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_7_12.q)={0*vdd} v(xdut.xarray.xcell_7_12.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_7_13.q)={1*vdd} v(xdut.xarray.xcell_7_13.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_7_13.q)={0*vdd} v(xdut.xarray.xcell_7_13.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_7_14.q)={0*vdd} v(xdut.xarray.xcell_7_14.qb)={1*vdd}
-.ic v(xdut.xarray.xcell_7_15.q)={1*vdd} v(xdut.xarray.xcell_7_15.qb)={0*vdd}
+.ic v(xdut.xarray.xcell_7_15.q)={0*vdd} v(xdut.xarray.xcell_7_15.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_8_0.q)={0*vdd} v(xdut.xarray.xcell_8_0.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_8_1.q)={0*vdd} v(xdut.xarray.xcell_8_1.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_8_2.q)={0*vdd} v(xdut.xarray.xcell_8_2.qb)={1*vdd}
@@ -299,4 +299,36 @@ xbuf_din15 DIN15 stim_din15 vbench 0 sg13g2_buf_2
 .ic v(xdut.xarray.xcell_15_13.q)={0*vdd} v(xdut.xarray.xcell_15_13.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_15_14.q)={0*vdd} v(xdut.xarray.xcell_15_14.qb)={1*vdd}
 .ic v(xdut.xarray.xcell_15_15.q)={0*vdd} v(xdut.xarray.xcell_15_15.qb)={1*vdd}
-.param cycles=9
+.ic v(xdut.xsense0.latch)={0*vdd} v(xdut.xsense0.latchb)={1*vdd}
+.ic v(xdut.xsense1.latch)={0*vdd} v(xdut.xsense1.latchb)={1*vdd}
+.ic v(xdut.xsense2.latch)={0*vdd} v(xdut.xsense2.latchb)={1*vdd}
+.ic v(xdut.xsense3.latch)={0*vdd} v(xdut.xsense3.latchb)={1*vdd}
+.ic v(xdut.xsense4.latch)={0*vdd} v(xdut.xsense4.latchb)={1*vdd}
+.ic v(xdut.xsense5.latch)={0*vdd} v(xdut.xsense5.latchb)={1*vdd}
+.ic v(xdut.xsense6.latch)={0*vdd} v(xdut.xsense6.latchb)={1*vdd}
+.ic v(xdut.xsense7.latch)={0*vdd} v(xdut.xsense7.latchb)={1*vdd}
+.ic v(xdut.xsense8.latch)={0*vdd} v(xdut.xsense8.latchb)={1*vdd}
+.ic v(xdut.xsense9.latch)={0*vdd} v(xdut.xsense9.latchb)={1*vdd}
+.ic v(xdut.xsense10.latch)={0*vdd} v(xdut.xsense10.latchb)={1*vdd}
+.ic v(xdut.xsense11.latch)={0*vdd} v(xdut.xsense11.latchb)={1*vdd}
+.ic v(xdut.xsense12.latch)={0*vdd} v(xdut.xsense12.latchb)={1*vdd}
+.ic v(xdut.xsense13.latch)={0*vdd} v(xdut.xsense13.latchb)={1*vdd}
+.ic v(xdut.xsense14.latch)={0*vdd} v(xdut.xsense14.latchb)={1*vdd}
+.ic v(xdut.xsense15.latch)={0*vdd} v(xdut.xsense15.latchb)={1*vdd}
+.ic v(xdut.xdata.xld0.x)={0*vdd} v(xdut.xdata.dl0b)={1*vdd}
+.ic v(xdut.xdata.xld1.x)={0*vdd} v(xdut.xdata.dl1b)={1*vdd}
+.ic v(xdut.xdata.xld2.x)={0*vdd} v(xdut.xdata.dl2b)={1*vdd}
+.ic v(xdut.xdata.xld3.x)={0*vdd} v(xdut.xdata.dl3b)={1*vdd}
+.ic v(xdut.xdata.xld4.x)={0*vdd} v(xdut.xdata.dl4b)={1*vdd}
+.ic v(xdut.xdata.xld5.x)={0*vdd} v(xdut.xdata.dl5b)={1*vdd}
+.ic v(xdut.xdata.xld6.x)={0*vdd} v(xdut.xdata.dl6b)={1*vdd}
+.ic v(xdut.xdata.xld7.x)={0*vdd} v(xdut.xdata.dl7b)={1*vdd}
+.ic v(xdut.xdata.xld8.x)={0*vdd} v(xdut.xdata.dl8b)={1*vdd}
+.ic v(xdut.xdata.xld9.x)={0*vdd} v(xdut.xdata.dl9b)={1*vdd}
+.ic v(xdut.xdata.xld10.x)={0*vdd} v(xdut.xdata.dl10b)={1*vdd}
+.ic v(xdut.xdata.xld11.x)={0*vdd} v(xdut.xdata.dl11b)={1*vdd}
+.ic v(xdut.xdata.xld12.x)={0*vdd} v(xdut.xdata.dl12b)={1*vdd}
+.ic v(xdut.xdata.xld13.x)={0*vdd} v(xdut.xdata.dl13b)={1*vdd}
+.ic v(xdut.xdata.xld14.x)={0*vdd} v(xdut.xdata.dl14b)={1*vdd}
+.ic v(xdut.xdata.xld15.x)={0*vdd} v(xdut.xdata.dl15b)={1*vdd}
+.param cycles=7

@@ -1,4 +1,4 @@
-* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/image.case --pins macro --reset-edge --array xcore.xarray OUT`; do not edit. Input sources of image.case
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/image.case --pins macro --reset-edge --array xcore.xarray --core xcore OUT`; do not edit. Input sources of image.case
 vstim_re stim_re 0 pwl(0 {0*vdd} {16.5*tclk+thold} {0*vdd} {16.5*tclk+thold+tedge} {1*vdd} {32.5*tclk+thold} {1*vdd} {32.5*tclk+thold+tedge} {0*vdd})
 xbuf_re RE stim_re vbench 0 sg13g2_buf_2
 vstim_we stim_we 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd} {16.5*tclk+thold} {1*vdd} {16.5*tclk+thold+tedge} {0*vdd})
@@ -307,4 +307,36 @@ xbuf_nsel2 NSEL2 stim_nsel2 vbench 0 sg13g2_buf_2
 .nodeset v(xcore.xarray.xcell_15_13.q)={0*vdd} v(xcore.xarray.xcell_15_13.qb)={1*vdd}
 .nodeset v(xcore.xarray.xcell_15_14.q)={0*vdd} v(xcore.xarray.xcell_15_14.qb)={1*vdd}
 .nodeset v(xcore.xarray.xcell_15_15.q)={0*vdd} v(xcore.xarray.xcell_15_15.qb)={1*vdd}
+.ic v(xcore.xsense0.latch)={0*vdd} v(xcore.xsense0.latchb)={1*vdd}
+.ic v(xcore.xsense1.latch)={0*vdd} v(xcore.xsense1.latchb)={1*vdd}
+.ic v(xcore.xsense2.latch)={0*vdd} v(xcore.xsense2.latchb)={1*vdd}
+.ic v(xcore.xsense3.latch)={0*vdd} v(xcore.xsense3.latchb)={1*vdd}
+.ic v(xcore.xsense4.latch)={0*vdd} v(xcore.xsense4.latchb)={1*vdd}
+.ic v(xcore.xsense5.latch)={0*vdd} v(xcore.xsense5.latchb)={1*vdd}
+.ic v(xcore.xsense6.latch)={0*vdd} v(xcore.xsense6.latchb)={1*vdd}
+.ic v(xcore.xsense7.latch)={0*vdd} v(xcore.xsense7.latchb)={1*vdd}
+.ic v(xcore.xsense8.latch)={0*vdd} v(xcore.xsense8.latchb)={1*vdd}
+.ic v(xcore.xsense9.latch)={0*vdd} v(xcore.xsense9.latchb)={1*vdd}
+.ic v(xcore.xsense10.latch)={0*vdd} v(xcore.xsense10.latchb)={1*vdd}
+.ic v(xcore.xsense11.latch)={0*vdd} v(xcore.xsense11.latchb)={1*vdd}
+.ic v(xcore.xsense12.latch)={0*vdd} v(xcore.xsense12.latchb)={1*vdd}
+.ic v(xcore.xsense13.latch)={0*vdd} v(xcore.xsense13.latchb)={1*vdd}
+.ic v(xcore.xsense14.latch)={0*vdd} v(xcore.xsense14.latchb)={1*vdd}
+.ic v(xcore.xsense15.latch)={0*vdd} v(xcore.xsense15.latchb)={1*vdd}
+.ic v(xcore.xdata.xld0.x)={0*vdd} v(xcore.xdata.dl0b)={1*vdd}
+.ic v(xcore.xdata.xld1.x)={0*vdd} v(xcore.xdata.dl1b)={1*vdd}
+.ic v(xcore.xdata.xld2.x)={0*vdd} v(xcore.xdata.dl2b)={1*vdd}
+.ic v(xcore.xdata.xld3.x)={0*vdd} v(xcore.xdata.dl3b)={1*vdd}
+.ic v(xcore.xdata.xld4.x)={0*vdd} v(xcore.xdata.dl4b)={1*vdd}
+.ic v(xcore.xdata.xld5.x)={0*vdd} v(xcore.xdata.dl5b)={1*vdd}
+.ic v(xcore.xdata.xld6.x)={0*vdd} v(xcore.xdata.dl6b)={1*vdd}
+.ic v(xcore.xdata.xld7.x)={0*vdd} v(xcore.xdata.dl7b)={1*vdd}
+.ic v(xcore.xdata.xld8.x)={0*vdd} v(xcore.xdata.dl8b)={1*vdd}
+.ic v(xcore.xdata.xld9.x)={0*vdd} v(xcore.xdata.dl9b)={1*vdd}
+.ic v(xcore.xdata.xld10.x)={0*vdd} v(xcore.xdata.dl10b)={1*vdd}
+.ic v(xcore.xdata.xld11.x)={0*vdd} v(xcore.xdata.dl11b)={1*vdd}
+.ic v(xcore.xdata.xld12.x)={0*vdd} v(xcore.xdata.dl12b)={1*vdd}
+.ic v(xcore.xdata.xld13.x)={0*vdd} v(xcore.xdata.dl13b)={1*vdd}
+.ic v(xcore.xdata.xld14.x)={0*vdd} v(xcore.xdata.dl14b)={1*vdd}
+.ic v(xcore.xdata.xld15.x)={0*vdd} v(xcore.xdata.dl15b)={1*vdd}
 .param cycles=35

@@ -1,4 +1,4 @@
-* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/leakage_zeros.case --ic-only --array xcore0.xarray --card .ic OUT`; do not edit. Initial cell states of leakage_zeros.case on xcore0.xarray
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/leakage_zeros.case --ic-only --array xcore0.xarray --card .ic --core xcore0 OUT`; do not edit. Initial cell states of leakage_zeros.case on xcore0.xarray
 .ic v(xcore0.xarray.xcell_0_0.q)={0*vdd} v(xcore0.xarray.xcell_0_0.qb)={1*vdd}
 .ic v(xcore0.xarray.xcell_0_1.q)={0*vdd} v(xcore0.xarray.xcell_0_1.qb)={1*vdd}
 .ic v(xcore0.xarray.xcell_0_2.q)={0*vdd} v(xcore0.xarray.xcell_0_2.qb)={1*vdd}
@@ -255,3 +255,35 @@
 .ic v(xcore0.xarray.xcell_15_13.q)={0*vdd} v(xcore0.xarray.xcell_15_13.qb)={1*vdd}
 .ic v(xcore0.xarray.xcell_15_14.q)={0*vdd} v(xcore0.xarray.xcell_15_14.qb)={1*vdd}
 .ic v(xcore0.xarray.xcell_15_15.q)={0*vdd} v(xcore0.xarray.xcell_15_15.qb)={1*vdd}
+.ic v(xcore0.xsense0.latch)={0*vdd} v(xcore0.xsense0.latchb)={1*vdd}
+.ic v(xcore0.xsense1.latch)={0*vdd} v(xcore0.xsense1.latchb)={1*vdd}
+.ic v(xcore0.xsense2.latch)={0*vdd} v(xcore0.xsense2.latchb)={1*vdd}
+.ic v(xcore0.xsense3.latch)={0*vdd} v(xcore0.xsense3.latchb)={1*vdd}
+.ic v(xcore0.xsense4.latch)={0*vdd} v(xcore0.xsense4.latchb)={1*vdd}
+.ic v(xcore0.xsense5.latch)={0*vdd} v(xcore0.xsense5.latchb)={1*vdd}
+.ic v(xcore0.xsense6.latch)={0*vdd} v(xcore0.xsense6.latchb)={1*vdd}
+.ic v(xcore0.xsense7.latch)={0*vdd} v(xcore0.xsense7.latchb)={1*vdd}
+.ic v(xcore0.xsense8.latch)={0*vdd} v(xcore0.xsense8.latchb)={1*vdd}
+.ic v(xcore0.xsense9.latch)={0*vdd} v(xcore0.xsense9.latchb)={1*vdd}
+.ic v(xcore0.xsense10.latch)={0*vdd} v(xcore0.xsense10.latchb)={1*vdd}
+.ic v(xcore0.xsense11.latch)={0*vdd} v(xcore0.xsense11.latchb)={1*vdd}
+.ic v(xcore0.xsense12.latch)={0*vdd} v(xcore0.xsense12.latchb)={1*vdd}
+.ic v(xcore0.xsense13.latch)={0*vdd} v(xcore0.xsense13.latchb)={1*vdd}
+.ic v(xcore0.xsense14.latch)={0*vdd} v(xcore0.xsense14.latchb)={1*vdd}
+.ic v(xcore0.xsense15.latch)={0*vdd} v(xcore0.xsense15.latchb)={1*vdd}
+.ic v(xcore0.xdata.xld0.x)={0*vdd} v(xcore0.xdata.dl0b)={1*vdd}
+.ic v(xcore0.xdata.xld1.x)={0*vdd} v(xcore0.xdata.dl1b)={1*vdd}
+.ic v(xcore0.xdata.xld2.x)={0*vdd} v(xcore0.xdata.dl2b)={1*vdd}
+.ic v(xcore0.xdata.xld3.x)={0*vdd} v(xcore0.xdata.dl3b)={1*vdd}
+.ic v(xcore0.xdata.xld4.x)={0*vdd} v(xcore0.xdata.dl4b)={1*vdd}
+.ic v(xcore0.xdata.xld5.x)={0*vdd} v(xcore0.xdata.dl5b)={1*vdd}
+.ic v(xcore0.xdata.xld6.x)={0*vdd} v(xcore0.xdata.dl6b)={1*vdd}
+.ic v(xcore0.xdata.xld7.x)={0*vdd} v(xcore0.xdata.dl7b)={1*vdd}
+.ic v(xcore0.xdata.xld8.x)={0*vdd} v(xcore0.xdata.dl8b)={1*vdd}
+.ic v(xcore0.xdata.xld9.x)={0*vdd} v(xcore0.xdata.dl9b)={1*vdd}
+.ic v(xcore0.xdata.xld10.x)={0*vdd} v(xcore0.xdata.dl10b)={1*vdd}
+.ic v(xcore0.xdata.xld11.x)={0*vdd} v(xcore0.xdata.dl11b)={1*vdd}
+.ic v(xcore0.xdata.xld12.x)={0*vdd} v(xcore0.xdata.dl12b)={1*vdd}
+.ic v(xcore0.xdata.xld13.x)={0*vdd} v(xcore0.xdata.dl13b)={1*vdd}
+.ic v(xcore0.xdata.xld14.x)={0*vdd} v(xcore0.xdata.dl14b)={1*vdd}
+.ic v(xcore0.xdata.xld15.x)={0*vdd} v(xcore0.xdata.dl15b)={1*vdd}

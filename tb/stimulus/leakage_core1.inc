@@ -1,4 +1,4 @@
-* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/leakage_ones.case --ic-only --array xcore1.xarray --card .ic OUT`; do not edit. Initial cell states of leakage_ones.case on xcore1.xarray
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/leakage_ones.case --ic-only --array xcore1.xarray --card .ic --core xcore1 OUT`; do not edit. Initial cell states of leakage_ones.case on xcore1.xarray
 .ic v(xcore1.xarray.xcell_0_0.q)={1*vdd} v(xcore1.xarray.xcell_0_0.qb)={0*vdd}
 .ic v(xcore1.xarray.xcell_0_1.q)={1*vdd} v(xcore1.xarray.xcell_0_1.qb)={0*vdd}
 .ic v(xcore1.xarray.xcell_0_2.q)={1*vdd} v(xcore1.xarray.xcell_0_2.qb)={0*vdd}
@@ -255,3 +255,35 @@
 .ic v(xcore1.xarray.xcell_15_13.q)={1*vdd} v(xcore1.xarray.xcell_15_13.qb)={0*vdd}
 .ic v(xcore1.xarray.xcell_15_14.q)={1*vdd} v(xcore1.xarray.xcell_15_14.qb)={0*vdd}
 .ic v(xcore1.xarray.xcell_15_15.q)={1*vdd} v(xcore1.xarray.xcell_15_15.qb)={0*vdd}
+.ic v(xcore1.xsense0.latch)={1*vdd} v(xcore1.xsense0.latchb)={0*vdd}
+.ic v(xcore1.xsense1.latch)={1*vdd} v(xcore1.xsense1.latchb)={0*vdd}
+.ic v(xcore1.xsense2.latch)={1*vdd} v(xcore1.xsense2.latchb)={0*vdd}
+.ic v(xcore1.xsense3.latch)={1*vdd} v(xcore1.xsense3.latchb)={0*vdd}
+.ic v(xcore1.xsense4.latch)={1*vdd} v(xcore1.xsense4.latchb)={0*vdd}
+.ic v(xcore1.xsense5.latch)={1*vdd} v(xcore1.xsense5.latchb)={0*vdd}
+.ic v(xcore1.xsense6.latch)={1*vdd} v(xcore1.xsense6.latchb)={0*vdd}
+.ic v(xcore1.xsense7.latch)={1*vdd} v(xcore1.xsense7.latchb)={0*vdd}
+.ic v(xcore1.xsense8.latch)={1*vdd} v(xcore1.xsense8.latchb)={0*vdd}
+.ic v(xcore1.xsense9.latch)={1*vdd} v(xcore1.xsense9.latchb)={0*vdd}
+.ic v(xcore1.xsense10.latch)={1*vdd} v(xcore1.xsense10.latchb)={0*vdd}
+.ic v(xcore1.xsense11.latch)={1*vdd} v(xcore1.xsense11.latchb)={0*vdd}
+.ic v(xcore1.xsense12.latch)={1*vdd} v(xcore1.xsense12.latchb)={0*vdd}
+.ic v(xcore1.xsense13.latch)={1*vdd} v(xcore1.xsense13.latchb)={0*vdd}
+.ic v(xcore1.xsense14.latch)={1*vdd} v(xcore1.xsense14.latchb)={0*vdd}
+.ic v(xcore1.xsense15.latch)={1*vdd} v(xcore1.xsense15.latchb)={0*vdd}
+.ic v(xcore1.xdata.xld0.x)={1*vdd} v(xcore1.xdata.dl0b)={0*vdd}
+.ic v(xcore1.xdata.xld1.x)={1*vdd} v(xcore1.xdata.dl1b)={0*vdd}
+.ic v(xcore1.xdata.xld2.x)={1*vdd} v(xcore1.xdata.dl2b)={0*vdd}
+.ic v(xcore1.xdata.xld3.x)={1*vdd} v(xcore1.xdata.dl3b)={0*vdd}
+.ic v(xcore1.xdata.xld4.x)={1*vdd} v(xcore1.xdata.dl4b)={0*vdd}
+.ic v(xcore1.xdata.xld5.x)={1*vdd} v(xcore1.xdata.dl5b)={0*vdd}
+.ic v(xcore1.xdata.xld6.x)={1*vdd} v(xcore1.xdata.dl6b)={0*vdd}
+.ic v(xcore1.xdata.xld7.x)={1*vdd} v(xcore1.xdata.dl7b)={0*vdd}
+.ic v(xcore1.xdata.xld8.x)={1*vdd} v(xcore1.xdata.dl8b)={0*vdd}
+.ic v(xcore1.xdata.xld9.x)={1*vdd} v(xcore1.xdata.dl9b)={0*vdd}
+.ic v(xcore1.xdata.xld10.x)={1*vdd} v(xcore1.xdata.dl10b)={0*vdd}
+.ic v(xcore1.xdata.xld11.x)={1*vdd} v(xcore1.xdata.dl11b)={0*vdd}
+.ic v(xcore1.xdata.xld12.x)={1*vdd} v(xcore1.xdata.dl12b)={0*vdd}
+.ic v(xcore1.xdata.xld13.x)={1*vdd} v(xcore1.xdata.dl13b)={0*vdd}
+.ic v(xcore1.xdata.xld14.x)={1*vdd} v(xcore1.xdata.dl14b)={0*vdd}
+.ic v(xcore1.xdata.xld15.x)={1*vdd} v(xcore1.xdata.dl15b)={0*vdd}

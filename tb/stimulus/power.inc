@@ -1,4 +1,4 @@
-* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/power.case --pins macro --array xdut.xcore.xarray --card .ic OUT`; do not edit. Input sources of power.case
+* Typed out by `make stimulus` as `python3 tb/stimulus/stimulus.py tests/cases/power.case --pins macro --array xdut.xcore.xarray --card .ic --core xdut.xcore OUT`; do not edit. Input sources of power.case
 vstim_re stim_re 0 pwl(0 {0*vdd} {0.5*tclk+thold} {0*vdd} {0.5*tclk+thold+tedge} {1*vdd})
 xbuf_re RE stim_re vbench 0 sg13g2_buf_2
 vstim_we stim_we 0 pwl(0 {0*vdd})
@@ -307,4 +307,36 @@ xbuf_nsel2 NSEL2 stim_nsel2 vbench 0 sg13g2_buf_2
 .ic v(xdut.xcore.xarray.xcell_15_13.q)={0*vdd} v(xdut.xcore.xarray.xcell_15_13.qb)={1*vdd}
 .ic v(xdut.xcore.xarray.xcell_15_14.q)={1*vdd} v(xdut.xcore.xarray.xcell_15_14.qb)={0*vdd}
 .ic v(xdut.xcore.xarray.xcell_15_15.q)={0*vdd} v(xdut.xcore.xarray.xcell_15_15.qb)={1*vdd}
+.ic v(xdut.xcore.xsense0.latch)={0*vdd} v(xdut.xcore.xsense0.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense1.latch)={0*vdd} v(xdut.xcore.xsense1.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense2.latch)={0*vdd} v(xdut.xcore.xsense2.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense3.latch)={0*vdd} v(xdut.xcore.xsense3.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense4.latch)={0*vdd} v(xdut.xcore.xsense4.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense5.latch)={0*vdd} v(xdut.xcore.xsense5.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense6.latch)={0*vdd} v(xdut.xcore.xsense6.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense7.latch)={0*vdd} v(xdut.xcore.xsense7.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense8.latch)={0*vdd} v(xdut.xcore.xsense8.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense9.latch)={0*vdd} v(xdut.xcore.xsense9.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense10.latch)={0*vdd} v(xdut.xcore.xsense10.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense11.latch)={0*vdd} v(xdut.xcore.xsense11.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense12.latch)={0*vdd} v(xdut.xcore.xsense12.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense13.latch)={0*vdd} v(xdut.xcore.xsense13.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense14.latch)={0*vdd} v(xdut.xcore.xsense14.latchb)={1*vdd}
+.ic v(xdut.xcore.xsense15.latch)={0*vdd} v(xdut.xcore.xsense15.latchb)={1*vdd}
+.ic v(xdut.xcore.xdata.xld0.x)={0*vdd} v(xdut.xcore.xdata.dl0b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld1.x)={0*vdd} v(xdut.xcore.xdata.dl1b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld2.x)={0*vdd} v(xdut.xcore.xdata.dl2b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld3.x)={0*vdd} v(xdut.xcore.xdata.dl3b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld4.x)={0*vdd} v(xdut.xcore.xdata.dl4b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld5.x)={0*vdd} v(xdut.xcore.xdata.dl5b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld6.x)={0*vdd} v(xdut.xcore.xdata.dl6b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld7.x)={0*vdd} v(xdut.xcore.xdata.dl7b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld8.x)={0*vdd} v(xdut.xcore.xdata.dl8b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld9.x)={0*vdd} v(xdut.xcore.xdata.dl9b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld10.x)={0*vdd} v(xdut.xcore.xdata.dl10b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld11.x)={0*vdd} v(xdut.xcore.xdata.dl11b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld12.x)={0*vdd} v(xdut.xcore.xdata.dl12b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld13.x)={0*vdd} v(xdut.xcore.xdata.dl13b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld14.x)={0*vdd} v(xdut.xcore.xdata.dl14b)={1*vdd}
+.ic v(xdut.xcore.xdata.xld15.x)={0*vdd} v(xdut.xcore.xdata.dl15b)={1*vdd}
 .param cycles=19
