@@ -106,7 +106,7 @@ also runs the row without samples), and the slice's runs without mismatch `--cor
 whole column took the same replica and the same cells (those of commit 8e56614), on 2026-12-24,
 from the schematic.
 
-.. list-table:: Slice against whole column, final replica (mV; the strobe in ns from the clock pin)
+.. list-table:: First form of the slice (526 devices) against whole column, final replica (mV; the strobe in ns from the clock pin)
    :header-rows: 1
    :widths: 34 11 11 11 11
 
@@ -180,3 +180,60 @@ settle it. They were not run.
 An earlier comparison on a replica stack of twice the cell's width (0.4u by 0.13u over 0.4u by 1.6u, not kept) gave
 the same picture: without mismatch within 0.4 mV; over 30 samples at ss the means 260.0 and 269.5 mV and the sigmas
 23.7 and 19.6 mV; at ff, over 23 samples of the whole column, 608.2 and 611.9 mV, 6.1 and 5.2 mV.
+
+The merged form (470 devices)
+-----------------------------
+
+The form in use merges the 15 unselected read wordlines into one node and the 15 unselected write wordlines into
+another (see above). It was compared with the whole column as the first form was: without mismatch by `signoff sim
+signoff/annpred.toml column_mc --corner ss,ff --samples 0 -j 2`, and under mismatch by `--samples 30` at ss and at
+ff and `--samples 100` at ss. The whole column's 100 samples at ss are a `signoff sim` of column_full with
+`--samples 100 -j 3` on a copy of the configuration as above; its first 30 are the 30 of the table above, seed for
+seed, and gave the same figures. The whole column at ff was not rerun: its column is the 30 samples above. All on
+2026-12-24, from the schematic, with the column_mc deck of commit 421a5ed.
+
+.. list-table:: Merged slice against whole column (mV)
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Figure
+     - ss, slice
+     - ss, whole
+     - ff, slice
+     - ff, whole
+   * - Least read margin, no mismatch
+     - 299.49
+     - 299.18
+     - 614.20
+     - 613.43
+   * - 30 samples: mean, sigma and lowest of the least read margin
+     - 287.8, 23.0, 187.7
+     - 288.4, 12.3, 250.2
+     - 610.5, 6.4, 596.3
+     - 610.9, 6.0, 594.9
+   * - 100 samples: mean, sigma and lowest of the least read margin
+     - 288.1, 17.1, 187.7
+     - 291.5, 12.5, 250.2
+     - not run
+     - not run
+   * - 100 samples: median, and the interquartile range over 1.349
+     - 292.2, 8.0
+     - 294.1, 9.0
+     - not run
+     - not run
+   * - CPU a run, mean (100 samples at ss, 30 at ff), on a shared machine
+     - 14.4 s
+     - 40.0 s
+     - 18.1 s
+     - 53.0 s
+
+Without mismatch the merged slice is within 0.8 mV of the whole column at both corners (0.31 mV at ss, 0.77 mV at
+ff), as the first form was. At ff its 30 samples match: the mean 0.4 mV apart and the sigma 7% apart, within the
+5 mV and 10% asked. At ss the means are within 5 mV (0.6 mV over 30 samples, 3.4 mV over 100), but the sigma is
+not within 10%: 23.0 against 12.3 mV over 30 samples and 17.1 against 12.5 mV over 100. Three of the slice's 100
+samples lie below the whole column's lowest (187.7, 220.8 and 228.0 mV against 250.2 mV), and they make the
+difference: the medians are 1.9 mV apart and the spreads from the quartiles 11% apart. The two benches draw
+different mismatch for every device after the first that differs in netlist order, so whether the slice's low
+tail is the slice or chance is not shown by these runs; the whole column's own tail would need more samples than
+were run. The mismatch rows run the slice, so its tail is what they judge: its lowest sample at ss is still 88 mV
+above the 100 mV row (the CI run's 200 samples are in the README).

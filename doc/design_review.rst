@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again when a second set of cases came in. Each row gives
 the failing case in short, its severity, what the design does about it, and the test or run that covers it with
-its latest result. "CI run" is the CI run of commit 6f64f6b (see the README's results); all of them come
+its latest result. "CI run" is the CI run of commit 421a5ed (see the README's results); all of them come
 from schematics with estimated wire loads, since nothing is drawn yet.
 
 First review
@@ -36,7 +36,7 @@ First review
      - The replica column's strobe opens the output latch once, after the slowest column has tripped.
      - access measures the last DOUT crossing after a previous DOUT equal to the pred word and to its complement
        (moved_bits counts bits that move when they must hold); image and power count every read with more than
-       one DOUT transition as an error. CI run, schematic: access 2.44 to 5.15 ns over the five corners at 0.9 V,
+       one DOUT transition as an error. CI run, schematic: access 2.45 to 5.13 ns over the five corners at 0.9 V,
        no wrong or moved bit; image counted no glitch at any of the five corners, nor power at tt, nor energy
        at tt (every DOUT bit of its 8 reads). The CI run of ff95244 had counted one glitch in image at ss,
        before the first read, from output latches that the operating point left balanced; the bench now sets
@@ -48,23 +48,23 @@ First review
      - Inputs latched at the rising edge; the write driver has its own enable, held until a replica of the write
        wordline path shows the wordline low.
      - column_mc writes both values into the far cell through the real control and decoder and judges the stored
-       nodes at the next rising edge, 200 samples at ss and ff: no failure in either (least read margin 203.2 mV at
-       ss, 589.3 mV at ff; CI run, schematic; 49 mV at ss in the first cut). The image bench holds inputs only for the stated hold time, and
+       nodes at the next rising edge, 200 samples at ss and ff: no failure in either (least read margin 182.7 mV at
+       ss, 589.5 mV at ff; CI run, schematic; 49 mV at ss in the first cut). The image bench holds inputs only for the stated hold time, and
        write_release (second review, case 1) writes three rows in a row at every corner.
    * - R4
      - The adder had half a cycle after a slow DOUT, and a wrong predictor passes every read-back row.
      - serious
      - DOUT is added on the rising edge after the read; the flow's input delay on DOUT is the measured access.
      - image and power compare PRED before every rising edge with the window average computed from the data;
-       the logic bench does the same on the RTL for N = 0 to 7 (failures = 0), and predictor_gates on the gate
+       the logic bench does the same on the RTL for N = 0 to 7 (failures = 0), and predictor_gates_n1 and predictor_gates_n0 on the gate
        netlist at ss (0 errors). CI run: no PRED error in image at any of the five corners, nor in power at tt.
    * - R5
      - A new PRED reaching the pred lines while a read wordline is high discharges a correct column.
      - minor
      - PRED loads on the falling edge after the window ends, when the self-timed RWL has ended.
      - The image bench's N = 0 pass prints pred_margin_ns, the least time from a read wordline falling to a pred
-       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.47 to 8.63 ns over the five corners
-       (5.47 ns at tt).
+       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.48 to 8.62 ns over the five corners
+       (5.48 ns at tt).
    * - R6
      - Leakage taken from the macro's VDD counts the periphery.
      - minor
@@ -78,14 +78,14 @@ First review
      - column_mc is a one-column slice of at most 6 cycles; the image bench runs the predictor's RTL through
        d_cosim, because the gate-level predictor took far longer than its budget; power keeps the gate netlist.
      - The README lists the time of each bench's runs and of the whole CI run. The first cut's CI took 81 minutes
-       on 8 cores; the cuts of R9 brought it to 57 minutes, still over the 45 allowed.
+       on 8 cores; the cuts of R9 brought it to 57 minutes and then 39 minutes, within the 45 allowed.
 
    * - R8
      - The fixed part of a read may reach 0.4 pJ, which puts the energy ratio near its limit.
      - minor
      - Fixed part budgeted at 0.20 pJ.
-     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V: ratio 0.238, fixed part
-       0.128 pJ, 25.7 fJ a mispredicted column.
+     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V: ratio 0.237, fixed part
+       0.130 pJ, 26.1 fJ a mispredicted column.
 
 Second review
 -------------
@@ -125,7 +125,7 @@ Second review
      - PRED is checked against the window average in image and power; the image reads run at N = 1 and N = 0,
        so PRED moves during the run.
      - image and power count pred_errors. The image bench runs the predictor's RTL through d_cosim, so the
-       gate netlist runs alone in predictor_gates on the image case's reads, with PRED checked against the window
+       gate netlist runs alone in predictor_gates_n1 and predictor_gates_n0 on the image case's reads, with PRED checked against the window
        average at ss (0.9 V, 0 C, the gates at their slowest; not run at the other corners), and inside the power bench at tt.
    * - 4
      - The adder does not have a whole cycle; a flow constrained with DOUT at the clock edge reports false slack.
@@ -158,14 +158,19 @@ them. "CI run" below is the CI run named in the README's results.
      - The CPU budget did not add up: at 45 to 57 ms of CPU a device and run, a column_mc slice of about 680
        devices takes 30 to 39 s a sample, and the image run cannot fall much below 1,100 s.
      - serious
-     - Benches cut by devices and cycles, never by tolerance: column_mc is a slice of 526 devices (the selected
+     - Benches cut by devices and cycles, never by tolerance: column_mc is a slice of 470 devices (the selected
        cell whole, the other cells of the column as their read stacks and write access devices, one data latch,
-       the selected row's decoder path); access and energy preload their words; leakage_core preloads its
-       states and runs 15 ns idle; predictor_power is folded into power; predictor_gates runs 20 cycles.
+       the selected row's decoder path, the 15 unselected wordlines of each kind as one node); access and energy
+       preload their words and the output latches, access reads twice and energy twice of each kind;
+       leakage_core preloads its states and runs 15 ns idle; predictor_power is folded into power;
+       predictor_gates runs in two halves side by side. A larger time step was measured and not taken: on the
+       deck of column_mc's sample 2 at ss (copied from a `signoff sim` run folder and run by ngspice alone,
+       2026-12-24, schematic), a maximum step of 0.5 ns in place of the 0.1 ns that the print step sets took 27%
+       less CPU but moved the miss margin by 7.8 mV and the hit margin by 11.5 mV.
      - One slice sample timed before the 400 were run, and the slice compared with the whole column
        (doc/column-slice.rst). The README's bench table gives each bench's runs and CPU time and the whole CI
-       run's wall time: 57 minutes on 8 cores, against the 45 allowed and the aim of 30: not met (the runs add up to about 22,700 s). Two runs still exceed 15 minutes
-       (image and power, pending as run_time).
+       run's wall time: 39 minutes on 8 cores (the runs add up to about 16,900 s), within the 45 allowed and over the
+       aim of 30. Two single runs still exceed 15 minutes (image and power, pending as run_time).
    * - R10
      - Preloads of inner cell nodes through the core stop working once the array is extracted.
      - serious
@@ -184,8 +189,8 @@ them. "CI run" below is the CI run named in the README's results.
      - The strobe is not moved earlier. It is now later: the replica's data device is six times the cell's
        length, which restored the margin (doc/failures/column-read-margin.rst).
      - column_mc reruns at ss and at ff, 200 samples each, with the least miss margin and hit margin held to
-       100 mV by project rows miss_margin and hit_margin. CI run: no failure; least miss margin 203.2 mV at ss and 626.5 mV at ff, least hit margin 563.7 mV and 589.3 mV. Read access at 0.9 V ss
-       5.15 ns, within the plan's 5.5 ns.
+       100 mV by project rows miss_margin and hit_margin. CI run: no failure; least miss margin 182.7 mV at ss and 630.4 mV at ff, least hit margin 570.1 mV and 589.5 mV. Read access at 0.9 V ss
+       5.13 ns, within the plan's 5.5 ns.
    * - R13
      - A model without a DOUT term would miss the core by over 20% on a stream of distinct words.
      - serious

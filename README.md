@@ -66,14 +66,14 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 ## Results
 
 Every figure below comes from schematics with estimated wire loads (nothing is drawn yet), from the CI run of
-2026-12-24 on commit 6f64f6b (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
+2026-12-24 on commit 421a5ed (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
 says otherwise. "Pending" rows stand in signoff/pending with their reason.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| read_access: clock to valid DOUT, mispredicted read, far row, 0.9 V | at most 8 ns | 5.15 ns | ss (2.44 to 5.15 ns over the five corners) | met |
-| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.238 (fixed part 0.128 pJ, 25.7 fJ a mispredicted column) | tt | met |
-| energy_ratio_stretch | at most 0.5 (stretch) | 0.238 | tt | met |
+| read_access: clock to valid DOUT, mispredicted read, far row, 0.9 V | at most 8 ns | 5.13 ns | ss (2.45 to 5.13 ns over the five corners) | met |
+| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.237 (fixed part 0.130 pJ, 26.1 fJ a mispredicted column) | tt | met |
+| energy_ratio_stretch | at most 0.5 (stretch) | 0.237 | tt | met |
 | mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff | ss, ff | met |
 | hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | 258.0 mV (signoff's goal figure; mean 310.1 mV, sigma 13.0 mV, 100 samples) | ff, the worst of the five corners | met |
 | leakage: array, per bit, worse data state | at most 2 nA | 1.52 nA | ff | met |
@@ -90,22 +90,23 @@ The project's own rows, beside the specification's:
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| miss_margin: mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 203.2 mV at ss, 626.5 mV at ff | ss, ff | met |
-| hit_margin: correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 563.7 mV at ss, 589.3 mV at ff | ss, ff | met |
+| miss_margin: mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 182.7 mV at ss, 630.4 mV at ff | ss, ff | met |
+| hit_margin: correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 570.1 mV at ss, 589.5 mV at ff | ss, ff | met |
 | core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 1.38 uA | ff | met |
 | write_release_errors (second review, case 1) | 0 | 0 | every corner | met |
 | write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.20 ns (0.05 to 0.20 ns) | ss | met |
 | write_release_margin: written wordline low to latches reopening | at least 0.2 ns | 0.55 ns | ff | met |
-| predictor_gates: gate netlist on the image case's reads, PRED errors (case 3) | 0 | 0 | ss | met |
+| predictor_gates_n1, predictor_gates_n0: gate netlist on the image case's reads, rows 0 to 7 and rows 6 to 15, PRED errors (case 3) | 0 | 0 and 0 | ss | met |
 | predictor_power_alone: the generator's own supply in the power bench | at most 85 uW (stretch, the budget) | 179.7 uW | tt | missed |
 | predictor_power_pred: PRED against the window average on the power stream, errors | 0 | 0 | tt | met |
-| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.47 ns (tt; 5.47 to 8.63 ns over the five corners) | every corner | met |
-| energy_reads: every DOUT bit of the energy bench's 8 reads, wrong reads and glitches | 0 | 0 | tt, 0.9 V | met |
+| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.48 ns (tt; 5.48 to 8.62 ns over the five corners) | every corner | met |
+| energy_reads: every DOUT bit of the energy bench's 6 reads, wrong reads and glitches | 0 | 0 | tt, 0.9 V | met |
 | leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | met |
 
 The read margins come from the replica column's timing: its data device is six times the cell's length, so the
 strobe waits for a slow cell under mismatch (doc/failures/column-read-margin.rst). The first cut's least miss margin
-was 49 mV at ss. The leakage figure rose from 1.47 to 1.52 nA a bit with it, since a longer device leaks more in
+was 49 mV at ss. The least of 200 samples at ss is 182.7 mV on the slice in use, 203.2 mV on the slice's first form
+(CI run of commit 6f64f6b): the two draw different mismatch for the same seed (doc/column-slice.rst). The leakage figure rose from 1.47 to 1.52 nA a bit with it, since a longer device leaks more in
 this kit. The core's idle leakage is lower than the first cut's 3.59 uA because that bench read it while an address
 edge was still passing the open input latches (doc/failures/bench-leakage-core-address-edge.rst).
 
@@ -139,37 +140,46 @@ No block has a feedback amplifier or a self-biased circuit, so no stability or s
 ### CPU time of the benches
 
 One ngspice run a bench, one thread, every simulation on the KLU solver. The times are the wall time of each run
-(from its deck's and log's file times) in the CI run of commit 6f64f6b, with 8 runs at a time on 8 cores, so close
-to each run's CPU time on a loaded machine; the figures come from schematics.
+(from its deck's and log's file times) in the CI run of commit 421a5ed, with 8 runs at a time on 8 cores, so close
+to each run's CPU time on a loaded machine; the figures come from schematics. The same runs take different times
+from one CI run to the next: write_release, which did not change, took 17 to 21 s a run here and 28 to 39 s in the
+CI run of commit 6f64f6b.
 
 | Bench | What it simulates | Runs in CI | Time a run | Budget a run |
 |---|---|---|---|---|
 | logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s | 600 s with the flow |
-| predictor_gates | the predictor's gates alone, the image case's 16 reads after one write, 20 cycles | ss | 624 s | 800 s |
-| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.5 s a sample (250 s in all) | 400 s with the state benches |
-| column_mc | the far column as a slice of 526 devices (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 24.6 s a sample on average (17 to 36 s); 9,821 s in all | 22 s |
-| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners, and 5 more with the planted fault | 28 to 39 s | 600 s for the fault |
-| access | the core, two rows preloaded, three reads (3.6 cycles) | 5 corners at 0.9 V | 214 to 235 s | 200 s |
-| energy | the core, eight rows preloaded, eight reads (8.6 cycles) | tt at 0.9 V | 468 s | 300 s |
-| leakage | the array alone, two states | ff | 21 s | 400 s with the state benches |
-| array_leakage | the same deck, in the drawn array's configuration | ff | about 28 s (the check's time) | 400 s |
-| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 352 s | 400 s with the state benches |
-| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles | 5 corners | 1,512 to 1,632 s | 1,100 s |
-| power | the whole macro with the predictor's gates, one whole window of 16 reads at N = 4, 19 cycles | tt | 1,989 s | 900 s |
+| predictor_gates_n1 | the predictor's gates alone, the image case's reads of rows 0 to 7 at N = 1 after one write, 12 cycles | ss | 267 s | 800 s for both halves |
+| predictor_gates_n0 | the same, the reads of rows 6 and 7 at N = 1 and 8 to 15 at N = 0, 13 cycles | ss | 291 s | (with n1) |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.3 s a sample (144 s in all) | 400 s with the state benches |
+| column_mc | the far column as a slice of 470 devices (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 18.3 s a sample on average (12.9 to 31.1 s); 7,333 s in all | 22 s |
+| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners, and 5 more with the planted fault | 17 to 21 s | 600 s for the fault |
+| access | the core, row 15 and the output latches preloaded, two reads and an idle cycle (2.6 cycles) | 5 corners at 0.9 V | 118 to 157 s | 200 s |
+| energy | the core, six rows preloaded, six reads (6.6 cycles) | tt at 0.9 V | 264 s | 300 s |
+| leakage | the array alone, two states | ff | 13 s | 400 s with the state benches |
+| array_leakage | the same deck, in the drawn array's configuration, beside the macro's sign-off | ff | 19 s (the check's time) | 400 s |
+| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 220 s | 400 s with the state benches |
+| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles | 5 corners | 1,152 to 1,236 s | 1,100 s |
+| power | the whole macro with the predictor's gates, one whole window of 16 reads at N = 4, 19 cycles | tt | 1,629 s | 900 s |
 
-The whole CI run of commit 6f64f6b on a clean clone took 57 minutes (21:13 to 22:10 UTC on 2026-12-24, 8 cores,
-rc 0, SIGNOFF OPEN for both configurations), against 45 minutes allowed and the specification's aim of 30. The first
-cut's took 81 minutes. The runs add up to about 22,700 s, so even packed perfectly they need 47 minutes on 8 cores,
-and on a machine with 2 cores the run would take over three hours, past CI's two. signoff starts the locked rows'
-runs first: the five image runs (25 to 27 minutes each under this load) and the power run (33 minutes) start at
-once, the 400 column_mc samples fill the other cores and then the freed ones until about 48 minutes in, and the
-project rows' runs come last, so predictor_gates (10 minutes) ends the run. Two single runs, image and power, exceed
-the 15-minute cap for one run (pending as run_time); their time goes into evaluating every transistor at each Newton
-iteration (the image run at tt: 43,936 iterations over 11,611 time points, 1,178 s of its 1,324 s in loading the
-devices, from ngspice's rusage on a rerun outside signoff of the first cut's image deck, before this change), and neither can lose cycles without judging less. What shortened the
-run: column_mc as a slice (9,821 s against 21,104 s), access and energy preloaded (1,597 s against 2,398 s),
-leakage_core preloaded and idle (352 s against 1,042 s), predictor_power folded into power (579 s), and
-predictor_gates on 20 cycles (624 s against 779 s).
+The whole CI run of commit 421a5ed on a clean clone took 39 minutes (23:59 on 2026-12-24 to 00:38 UTC on
+2026-12-25, 8 cores, rc 0, SIGNOFF OPEN for both configurations), within the 45 minutes allowed and over the
+specification's aim of 30. The CI run of commit 6f64f6b took 57 minutes and the first cut's 81. The runs add up to
+about 16,900 s, so even packed perfectly they need 35 minutes on 8 cores. A machine with 2 cores would not finish
+inside CI's two hours: 16,900 s over 2 cores is 2.3 hours at this run's speeds, and the benches also timed alone
+here (image at tt, column_mc) ran only 10 to 15% faster than under CI's load, which leaves about two hours of runs
+before the build, the tests and the run's tail. signoff starts the locked rows' runs first: the five image runs
+(19 to 21 minutes each) and the power run (27 minutes) start at once, the 400 column_mc samples fill the other
+cores and then the freed ones until about 33 minutes in, and the project rows' runs come last, so the two halves of
+predictor_gates and leakage_core (4 to 5 minutes each, side by side) end the run before the planted fault's five
+runs. Two single runs, image and power, exceed the 15-minute cap for one run (pending as run_time); their time goes
+into evaluating every transistor at each Newton iteration (the image run at tt: 43,936 iterations over 11,611 time
+points, 1,178 s of its 1,324 s in loading the devices, from ngspice's rusage on a rerun outside signoff of the first
+cut's image deck), and neither can lose cycles without judging less. What shortened the run, besides the machine:
+column_mc as a slice and then with its unselected wordlines merged (7,333 s against 21,104 s in the first cut),
+access and energy preloaded and then on two reads and two of each kind (956 s against 2,398 s), leakage_core
+preloaded and idle (220 s against 1,042 s), predictor_power folded into power, and predictor_gates cut to the reads
+and split into two halves that run side by side (267 and 291 s against 779 s). A larger time step was measured and
+not taken, since it moves the figures (doc/design_review.rst, R9).
 
 ## Layout of the project
 
