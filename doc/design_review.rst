@@ -164,7 +164,7 @@ them. "CI run" below is the CI run named in the README's results.
        preload their words and the output latches, access reads twice and energy twice of each kind;
        leakage_core preloads its states and runs 15 ns idle; predictor_power is folded into power;
        predictor_gates runs in two halves side by side. A larger time step was measured and not taken: on the
-       deck of column_mc's sample 2 at ss (copied from a `signoff sim` run folder and run by ngspice alone,
+       deck of column_mc's sample 2 at ss (copied from a `signoff sim` run folder and run by ngspice outside signoff,
        2026-12-24, schematic), a maximum step of 0.5 ns in place of the 0.1 ns that the print step sets took 27%
        less CPU but moved the miss margin by 7.8 mV and the hit margin by 11.5 mV.
      - One slice sample timed before the 400 were run, and the slice compared with the whole column

@@ -165,9 +165,10 @@ The whole CI run of commit 421a5ed on a clean clone took 39 minutes (23:59 on 20
 2026-12-25, 8 cores, rc 0, SIGNOFF OPEN for both configurations), within the 45 minutes allowed and over the
 specification's aim of 30. The CI run of commit 6f64f6b took 57 minutes and the first cut's 81. The runs add up to
 about 16,900 s, so even packed perfectly they need 35 minutes on 8 cores. A machine with 2 cores would not finish
-inside CI's two hours: 16,900 s over 2 cores is 2.3 hours at this run's speeds, and the benches also timed alone
-here (image at tt, column_mc) ran only 10 to 15% faster than under CI's load, which leaves about two hours of runs
-before the build, the tests and the run's tail. signoff starts the locked rows' runs first: the five image runs
+inside CI's two hours: 16,900 s over 2 cores is 2.3 hours at this run's speeds, and the one run also timed alone on
+this machine (image at tt, 1,080 s with nothing else running, on the deck before its run was cut 0.7 cycles short)
+was only 10% faster than under CI's load, which leaves about two hours of runs before the build, the tests and the
+run's tail. signoff starts the locked rows' runs first: the five image runs
 (19 to 21 minutes each) and the power run (27 minutes) start at once, the 400 column_mc samples fill the other
 cores and then the freed ones until about 33 minutes in, and the project rows' runs come last, so the two halves of
 predictor_gates and leakage_core (4 to 5 minutes each, side by side) end the run before the planted fault's five
