@@ -4,15 +4,17 @@ PDK_ROOT ?= /opt/pdk
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON   ?= python3
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD    := build
 
-.PHONY: all setup predictor logic stimulus array test signoff image crossings clean
+.PHONY: all setup predictor layout pictures logic stimulus array kit_rules test signoff image crossings clean
 
-all: predictor
+all: predictor layout
 
 # Python packages of the tests
 setup:
 	$(PYTHON) -m pip install --quiet pytest
+	$(PYTHON_KLAYOUT) -m pip install --quiet pytest
 
 # predictor generator: gates from the RTL, then SPICE on the kit's cells
 predictor: $(BUILD)/predictor/predictor.sp $(BUILD)/logic/predictor_cosim.vvp
@@ -33,16 +35,16 @@ $(BUILD)/logic/predictor_cosim.vvp: tb/predictor_cosim.sv rtl/predictor.sv
 STIM_DIR ?= tb/stimulus
 STIM     := $(PYTHON) tb/stimulus/stimulus.py
 stimulus:
-	$(STIM) tests/cases/image.case $(STIM_DIR)/image.inc --pins macro --reset-edge --array xcore.xarray --core xcore
-	$(STIM) tests/cases/power.case $(STIM_DIR)/power.inc --pins macro --array xdut.xcore.xarray --card .ic --core xdut.xcore
-	$(STIM) tests/cases/access.case $(STIM_DIR)/access.inc --pins core --array xdut.xarray --card .ic --core xdut
-	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy.inc --pins core --array xdut.xarray --card .ic --core xdut
+	$(STIM) tests/cases/image.case $(STIM_DIR)/image.inc --pins macro --reset-edge --array xarray --periphery xperiphery
+	$(STIM) tests/cases/power.case $(STIM_DIR)/power.inc --pins macro --array xarray --card .ic --periphery xdut.xperiphery
+	$(STIM) tests/cases/access.case $(STIM_DIR)/access.inc --pins core --array xarray --card .ic --periphery xdut
+	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy.inc --pins core --array xarray --card .ic --periphery xdut
 	$(STIM) tests/cases/predictor_gates_n1.case $(STIM_DIR)/predictor_gates_n1.inc --pins predictor
 	$(STIM) tests/cases/predictor_gates_n0.case $(STIM_DIR)/predictor_gates_n0.inc --pins predictor
 	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_array0.inc --ic-only --array xarray0
 	$(STIM) tests/cases/leakage_ones.case $(STIM_DIR)/leakage_array1.inc --ic-only --array xarray1
-	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_core0.inc --ic-only --array xcore0.xarray --card .ic --core xcore0
-	$(STIM) tests/cases/leakage_ones.case $(STIM_DIR)/leakage_core1.inc --ic-only --array xcore1.xarray --card .ic --core xcore1
+	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_core0.inc --ic-only --array xarray0 --card .ic --periphery xperiphery0
+	$(STIM) tests/cases/leakage_ones.case $(STIM_DIR)/leakage_core1.inc --ic-only --array xarray1 --card .ic --periphery xperiphery1
 	$(STIM) --loads $(STIM_DIR)/output_loads.inc --pins macro
 	$(STIM) --loads $(STIM_DIR)/core_loads.inc --pins core
 	$(STIM) --loads $(STIM_DIR)/predictor_loads.inc --pins predictor
@@ -51,14 +53,31 @@ stimulus:
 array:
 	$(PYTHON) cells/array.py cells/array.sp
 
+# the drawn array (GDS in build/, never committed) and its two pictures in doc/ (committed)
+layout: $(BUILD)/layout/array.gds
+
+$(BUILD)/layout/array.gds: layout/array.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_KLAYOUT) layout/array.py $@
+
+pictures: layout/array.py
+	mkdir -p $(BUILD)/layout
+	$(PYTHON_KLAYOUT) layout/array.py $(BUILD)/layout/array.gds doc
+
+# LU.b and the wide-line spacing on the drawn array
+kit_rules:
+	$(PYTHON_KLAYOUT) layout/kit_rules.py $(BUILD)/layout/array.gds array
+
 # predictor RTL bench in Icarus
 logic:
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $(BUILD)/logic/predictor_tb.vvp tb/predictor_tb.sv rtl/predictor.sv
 	vvp -n $(BUILD)/logic/predictor_tb.vvp
 
-test: predictor
-	$(PYTHON) -m pytest -q tests
+# the layout measures need the klayout module
+test: predictor layout
+	$(PYTHON) -m pytest -q tests --ignore=tests/test_kit_rules.py
+	$(PYTHON_KLAYOUT) -m pytest -q tests/test_kit_rules.py
 	$(MAKE) -s logic
 
 # the main job: the image bench at typical

@@ -62,7 +62,7 @@ XMp4 Y D n3 VDD sg13_lv_pmos w=0.45u l=0.13u
 
 * data latch gate: G = not (CLK or X), high in the low phase of a write once X is low
 .subckt control_dgate CLK X G VDD VSS
-XMn1 G CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ the closing edge: 16 latches and the wire, about 20 fF
+XMn1 G CLK VSS VSS sg13_lv_nmos w=2.2u l=0.13u $ the closing edge: 16 latches and 17 fF of wire along the array, about 37 fF
 XMn2 G X VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ X moves only in the low phase
 XMp1 G X n1 VDD sg13_lv_pmos w=1.2u l=0.13u $ opening edge, in the low phase: no hurry
 XMp2 n1 CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ as XMp1
@@ -71,7 +71,7 @@ XMp2 n1 CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ as XMp1
 * data latch gate complement: the PMOS pass devices and the feedback, close right after G
 .subckt control_dgateb A Y VDD VSS
 XMn Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ opening edge only
-XMp Y A VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ the closing edge: about 20 fF, right after G
+XMp Y A VDD VDD sg13_lv_pmos w=3.0u l=0.13u $ the closing edge: about 37 fF with the wire, right after G
 .ends control_dgateb
 
 * transparent while G is high
@@ -115,7 +115,8 @@ XMp7 WWLR n4 VDD VDD sg13_lv_pmos w=1.4u l=0.13u
 
 * load of one write wordline: 34 access gates and the wire
 * The wire is two gate capacitors, one of each type, so that the load stays
-* near 10 fF over the whole swing.
+* near 32 fF over the whole swing: the extracted write wordline of the drawn
+* array (layout/array.py) and its 0.3 fF run from the driver.
 .subckt control_wwl_load WWLR VDD VSS
 XMa1 VSS WWLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMa2 VSS WWLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u
@@ -151,8 +152,8 @@ XMa31 VSS WWLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMa32 VSS WWLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMa33 VSS WWLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMa34 VSS WWLR VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XMwn VSS WWLR VSS VSS sg13_lv_nmos w=1.0u l=0.35u
-XMwp VDD WWLR VDD VDD sg13_lv_pmos w=1.0u l=0.35u
+XMwn VSS WWLR VSS VSS sg13_lv_nmos w=4.4u l=0.35u $ with its twin, 32 fF from 0 to 1.2 V at tt (7.2 fF at 1.0u)
+XMwp VDD WWLR VDD VDD sg13_lv_pmos w=4.4u l=0.35u
 .ends control_wwl_load
 
 * The 16 data latches are control_data below, which the core places beside this block

@@ -1,34 +1,23 @@
-* estimated wire load of the array lines, to VSS
+* estimated wire load of the array lines outside the drawn array, to VSS
 
-* Planned pitch: 3.84 um wide (eight Metal2 tracks at 0.48 um) by 2.40 um high,
-* under the ordinary logic rules. Column lines (BL, BLB, RBL0, RBL1, PL, PLB,
-* RBLR) run vertically on Metal2, 0.20 um wide at 0.28 um space. Wordlines
-* (RWL, WWL) run horizontally on Metal3, 0.20 um wide, two a row on a 1.20 um
-* pitch. Supplies are Metal1 rails shared by mirrored rows.
+* Inside the array every line is extracted from the drawn layout (layout/array.py, bit pitch 6.49 x 2.50 um,
+* 19 cells on a wordline and 18 on a column with the dummies and the replica). What is left here is each
+* line's run out of the array to the periphery.
 *
-* Per-um figures are the nominal values of the kit's Magic extraction rules
-* (libs.tech/magic/ihp-sg13g2-extract.tech), in aF/um and aF/um^2. Coupling
-* to neighbouring lines is counted as to ground.
-*
-* Column line, Metal2:
+* Column lines (BL, BLB, RBL0, RBL1, PL, PLB, RBLR) leave the array on Metal2 at the drawn column pitch,
+* 0.20 um wide, and run 3.0 um to the precharge at one end and 3.0 um to the sense stage and write driver
+* at the other. Per-um figures are the nominal values of the kit's Magic extraction rules
+* (libs.tech/magic/ihp-sg13g2-extract.tech), in aF/um and aF/um^2, with coupling counted as to ground:
 *   sidewall  2 x 40.981 / (0.28 - 0.033)          = 331.8
 *   area      0.20 x (0.5 x 67.225 + 0.5 x 18.180) =   8.5  (half over Metal1)
 *   fringe    2 x 34.798 x 0.5                     =  34.8  (half shielded)
-*   crossings 67.225 x 0.20 x (2 x 0.20 / 2.40)    =   2.2  (Metal3 wordlines)
-*   total 377 aF/um; length 16 x 2.40 + 2 x 2.40 (edge dummy rows)
-*   + 2 x 3.0 (runs to precharge and to sense) = 49.2 um; 49.2 x 0.377 = 18.6 fF
+*   total 375 aF/um; 6.0 um x 0.375 = 2.3 fF
 *
-* Wordline, Metal3:
+* Wordlines (RWL, WWL) leave on Metal3 and run 2.0 um from their drivers:
 *   sidewall  2 x 37.679 / (1.00 - 0.045)          =  78.9
-*   area      0.20 x (0.31 x 67.225 + 0.34 x 23.122 + 0.35 x 11.994)
-*                                                  =   6.6  (over Metal2, Metal1, field)
+*   area      0.29 x 23.122                        =   6.7  (over Metal2)
 *   fringe    2 x 31.352                           =  62.7
-*   total 148 aF/um; length 17 x 3.84 + 2.0 (run from the driver) = 67.3 um;
-*   67.3 x 0.148 = 10.0 fF
-*
-* For comparison, the stock flow's correlated averages (setRC.tcl) are 0.169
-* fF/um on Metal2 and 0.183 fF/um on Metal3. The column figure is twice that,
-* because every column track here has a neighbour at close space.
+*   total 148 aF/um; 2.0 um x 0.148 = 0.3 fF
 .subckt wires
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -39,7 +28,7 @@
 + PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14 PL15
 + PLB0 PLB1 PLB2 PLB3 PLB4 PLB5 PLB6 PLB7 PLB8 PLB9 PLB10 PLB11 PLB12 PLB13 PLB14 PLB15
 + RBLR VSS
-.param wordline=10.0f column=18.6f
+.param wordline=0.3f column=2.3f
 
 * read wordlines
 Crwl0 RWL0 VSS {wordline}
@@ -182,3 +171,17 @@ Cplb15 PLB15 VSS {column}
 * replica read bitline
 Crblr RBLR VSS {column}
 .ends wires
+
+* estimated wire load of the control's lines along the array, to VSS
+* PCHG_N, LAT_EN, LAT_ENB, WD_EN, DGATE and DGATEB each run from the control past the 16 columns and the
+* replica: 17 x 6.49 um at the drawn column pitch and 5 um from the control, 115 um on Metal3 at the
+* wordlines' 148 aF/um, 17.0 fF.
+.subckt wires_control PCHG_N LAT_EN LAT_ENB WD_EN DGATE DGATEB VSS
+.param control=17.0f
+Cpchg_n PCHG_N VSS {control}
+Clat_en LAT_EN VSS {control}
+Clat_enb LAT_ENB VSS {control}
+Cwd_en WD_EN VSS {control}
+Cdgate DGATE VSS {control}
+Cdgateb DGATEB VSS {control}
+.ends wires_control

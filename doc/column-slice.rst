@@ -16,7 +16,7 @@ Column 15, row 15, written and read both ways in six cycles, as before.
   precharge, sense, write driver and pred buffer; the control with one data latch, its own column's (the 16 data
   latches are their own subcircuit beside the control, so the core places all 16 and the slice one); row 15's
   read and write predecoders, its shared predecoder, its two row gates and its two wordline drivers; the wire
-  estimate of every kept line.
+  load of every kept line (see Wire load, below).
 - As pieces drawn in the bench, each labelled with its block: the other 15 cells of the column as their two read
   stacks and two write access devices, storing 0 with Q on VSS and QB on VDDC (the bench's state before: every
   unselected cell stores 0, which turns on their RBL1 data gates, so the read with pred 1 sees the leakage of all
@@ -62,6 +62,62 @@ Column 15, row 15, written and read both ways in six cycles, as before.
      - 1056
      - 470
 
+Wire load
+---------
+
+The wire of every kept line inside the array comes from the drawn array, extracted by signoff (capacitance only);
+only each line's run out of the array stays an estimate (cells/wires.sp: 2.3 fF a column line, 0.3 fF a wordline).
+column_mc is a command bench for this: for each corner and sample, tb/run_slice.py has tb/column_loads.py read the
+extracted array's capacitors from the netlist that signoff hands the bench, writes one capacitor to ground for each
+kept line into column_mc_loads.inc, which tb/column_mc.sp includes, and runs that deck on signoff's header (models,
+corner, temperature, supply and the sample's seed) and netlist. A line's load is the sum of every capacitor on it,
+coupling counted as to ground. RWLU and WWLU carry the sum over rows 0 to 14, as their merged devices do. The bench
+fails where the netlist holds no extracted array (a run on the schematic), where a line has no capacitor, and where
+a measure has no value. write_release and column_full take their loads in the same way: write_release those of
+column 15's write and read bitlines, the replica bitline and the written wordlines 3 to 5, column_full those of the
+whole column and every wordline.
+
+The mismatch draws stay those of the deck. Samples 1 and 2 at ss gave the same figures to every printed digit
+from the command bench and from a plain deck with the same capacitors written in (`signoff sim --samples 2` on a
+copy of the configuration), and a second run of sample 1 gave the same figures again, while samples 1 and 2 differ
+(99.0 and 268.0 mV of miss margin). The deck on the estimated loads gave sample 1, the lowest of the 100 samples at
+ss in the table of the merged form below, 191.0 mV in the same tree (187.7 mV in that table), so the seeds draw
+as before.
+
+.. list-table:: Wire load of the kept lines (fF), from the extraction of layout/array.py's GDS on 2026-12-25
+   :header-rows: 1
+
+   * - Line
+     - In the array
+     - With the run outside
+     - Estimate before
+   * - BL, BLB
+     - 14.94, 14.95
+     - 17.24, 17.25
+     - 18.6
+   * - RBL0, RBL1
+     - 19.88, 19.90
+     - 22.18, 22.20
+     - 18.6
+   * - PL, PLB
+     - 14.22, 14.66
+     - 16.52, 16.96
+     - 18.6
+   * - RBLR (replica column)
+     - 15.46
+     - 17.76
+     - 18.6
+   * - RWL15, WWL15
+     - 26.96, 32.18
+     - 27.26, 32.48
+     - 10.0
+   * - RWLU, WWLU (rows 0 to 14)
+     - 446.93, 482.58
+     - 451.43, 487.08
+     - 150.0
+
+RBL0 couples 7.4 fF to PL and 7.1 fF to BL, and RWL15 7.6 fF to WWL15; RBLR has 11.2 fF of its 15.5 fF to VDDC.
+
 CPU time
 --------
 
@@ -79,6 +135,11 @@ runs shared, so each figure is somewhat above the run's CPU time alone. All on 2
   same shared machine (`signoff sim` with `--samples 6 -j 3`, the first form from a copy of its deck): 16.5 s a
   sample against 18.9 s, 13% less, about in step with the 11% fewer devices. In the CI run of commit 6f64f6b the
   first form took 24.6 s a sample on average over its 400 runs.
+
+- On the extracted loads (section On the extracted loads, below), 10 samples at each corner, two runs of this
+  bench at a time beside four or five other ngspice runs: 18.7 s a sample at ss (16.4 to 20.4 s) and 17.0 s at ff
+  (15.0 to 18.5 s). Sample 1 at ss run alone by tb/run_slice.py under `time`, on the same shared machine: 18.1 s of
+  user and 0.2 s of system CPU for the script and ngspice together, 17.4 s of ngspice's analysis.
 
 The first form took about 38% of the whole column's time a sample at ss, so the two mismatch rows' 400 runs took
 about 2.7 hours of CPU instead of about 5.9; the merged form takes about 13% less again. The target was about 22 s a
@@ -237,3 +298,58 @@ different mismatch for every device after the first that differs in netlist orde
 tail is the slice or chance is not shown by these runs; the whole column's own tail would need more samples than
 were run. The mismatch rows run the slice, so its tail is what they judge: its lowest sample at ss is still 88 mV
 above the 100 mV row (the CI run's 200 samples are in the README).
+
+On the extracted loads
+----------------------
+
+`signoff sim` of column_mc with `--samples 10 -j 2` at ss and at ff, on a copy of the configuration whose array
+has its layout and whose column_mc is the command bench, on 2026-12-25; the runs without mismatch of column_mc and
+column_full are `--samples 0` on the same copy with a row on read_margin_mv for each. The estimated loads' columns
+are the same ten seeds from the merged form's runs above (samples 1 to 10 of the 100 at ss and of the 30 at ff), and
+its runs without mismatch from the table above.
+
+.. list-table:: column_mc on the extracted and the estimated loads (mV)
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Figure
+     - ss, extracted
+     - ss, estimated
+     - ff, extracted
+     - ff, estimated
+   * - 10 samples: least and mean of the miss margin
+     - 99.0, 253.4
+     - 187.7, 281.6
+     - 590.1, 627.7
+     - 641.1, 662.4
+   * - 10 samples: least and mean of the hit margin
+     - 571.6, 578.5
+     - 577.4, 584.6
+     - 591.8, 600.4
+     - 600.3, 608.9
+   * - 10 samples: failures
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Least read margin without mismatch, slice
+     - 282.48
+     - 299.49
+     - 604.86
+     - 614.20
+   * - Least read margin without mismatch, whole column
+     - 283.43
+     - 299.18
+     - 604.76
+     - 613.43
+
+Without mismatch the slice stays within 1 mV of the whole column on the extracted loads (0.95 mV at ss, 0.10 mV at
+ff), so the sums on RWLU and WWLU stand in for the 15 lines.
+
+The miss margin falls most where a sample is weak: at ss sample 1 by 89 mV (187.7 to 99.0 mV, below the 100 mV of
+the miss_margin row; 191.0 mV on the estimated loads in the present tree), the other nine by 0.1 to 49 mV; at ff
+the ten fall by 22 to 51 mV. In the drawn array the read bitlines carry more wire than the
+replica bitline (22.2 fF on RBL0 against 17.8 fF on RBLR, with the runs outside; the estimate gave both 18.6 fF), so
+the strobe comes earlier against a read bitline's fall. With 4.42 fF more on RBLR, so that it carries what RBL0
+does, sample 1 at ss gave 165.6 mV (a copy of the deck, `signoff sim --samples 2`).
+

@@ -1,7 +1,11 @@
 * column_full: the full far column (16 whole cells, whole control and decoder), kept for the comparison with column_mc and not run in CI
+* Wire load: each line's in the drawn array, read from the extraction for each run (column_full_loads.inc, typed
+* out by tb/column_loads.py; tb/run_slice.py runs this deck), and its run outside the array (cells/wires.sp).
 .include sg13g2_stdcell.spice
-.include ../cells/array.sp
+.include ../cells/bitcell.sp
+.include ../cells/replica.sp
 .include ../cells/wires.sp
+.include column_full_loads.inc
 .include ../cells/decoder.sp
 .include ../cells/control.sp
 .include ../cells/precharge.sp
@@ -44,6 +48,8 @@ xbuf_pred P7 stim_pred vbench 0 sg13g2_buf_2
 xcontrol CLK RE WE A0 A1 A2 A3
 + RBLR AL0 AL1 AL2 AL3 DGATE DGATEB
 + RD_EN WR_EN WD_EN PCHG_N LAT_EN LAT_ENB vdd 0 control
+* the control's lines along the whole array (cells/wires.sp)
+xwires_control PCHG_N LAT_EN LAT_ENB WD_EN DGATE DGATEB 0 wires_control
 xdata DGATE DGATEB
 + DIN_REST DIN_REST DIN_REST DIN_REST DIN_REST DIN_REST DIN_REST DIN_REST
 + DIN_REST DIN_REST DIN_REST DIN_REST DIN_REST DIN_REST DIN_REST DIN15
@@ -94,7 +100,7 @@ xreplica_13 WWL13 RWL13 RBLR vddc 0 replica
 xreplica_14 WWL14 RWL14 RBLR vddc 0 replica
 xreplica_15 WWL15 RWL15 RBLR vddc 0 replica
 
-* estimated wire load: this column's lines, the replica column and every wordline
+* wire load outside the array: this column's lines, the replica column and every wordline
 xwires
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15

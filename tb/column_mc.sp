@@ -5,10 +5,13 @@
 * their read stacks and write access devices, storing 0 with Q and QB tied to the rails; the other replica cells
 * are their word devices; the other wordlines are held low by their driver's output NMOS. What the removed parts
 * put on the kept lines stays as gate-capacitor devices. tb/column_full.sp is the whole column, for comparison.
+* Wire load: each kept line's in the drawn array, read from the extraction for each run (column_mc_loads.inc,
+* typed out by tb/column_loads.py; tb/run_slice.py runs this deck), and its run outside the array (cells/wires.sp).
 .include sg13g2_stdcell.spice
 .include ../cells/bitcell.sp
 .include ../cells/replica.sp
 .include ../cells/wires.sp
+.include column_mc_loads.inc
 .include ../cells/decoder.sp
 .include ../cells/control.sp
 .include ../cells/precharge.sp
@@ -45,6 +48,8 @@ xbuf_pred P7 stim_pred vbench 0 sg13g2_buf_2
 xcontrol CLK RE WE A A A A
 + RBLR AL0 AL1 AL2 AL3 DGATE DGATEB
 + RD_EN WR_EN WD_EN PCHG_N LAT_EN LAT_ENB vdd 0 control
+* the control's lines along the whole array (cells/wires.sp)
+xwires_control PCHG_N LAT_EN LAT_ENB WD_EN DGATE DGATEB 0 wires_control
 xld15 DIN15 DGATE DGATEB DL15 dl15b vdd 0 control_latch
 * control_data: the other 15 data latches' pass and feedback gates
 XMdata_dgate_n 0 DGATE 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
@@ -141,7 +146,8 @@ XMreplica_word13 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
 XMreplica_word14 RBLR RWLU 0 0 sg13_lv_nmos w=0.2u l=0.13u
 xreplica_15 WWL15 RWL15 RBLR vddc 0 replica
 
-* estimated wire load: this column's lines, the replica column and every wordline
+* wire load outside the array: this column's lines, the replica column and every wordline
+* In the array (column_mc_loads.inc) RWLU and WWLU carry the sum over rows 0 to 14, as their merged devices do.
 xwires
 + RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWLU RWL15
 + WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWLU WWL15

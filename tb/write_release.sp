@@ -1,6 +1,6 @@
 * write_release: writes to three rows in a row, inputs changed at the stated hold time
 * Control, the whole decoder, one write driver and column 15's cells of rows 3, 4 and 5, each of those wordlines
-* loaded by the other 15 cells' access gates and the wire estimate. Cycles 1, 2 and 3 write 0 into row 3, 1 into
+* loaded by the other 15 cells' access gates and its wire. Cycles 1, 2 and 3 write 0 into row 3, 1 into
 * row 4 and 0 into row 5; one hold time after each rising edge the bench sets A and DIN for the next write, while
 * the wordline is still high and the write driver still drives, so DIN rises after the first edge and falls after
 * the second. CLK falls; the input latches must stay closed until the wordline replica shows WWL low and the
@@ -8,12 +8,17 @@
 * events (latches reopen after the written wordline is low), how soon after the clock pin the input latches close
 * (against the hold time), the highest level of the next row's wordline in each write's cycle, and what rows 3
 * to 5 hold after the last write, and counts each wrong one as an error.
+* Wire load: column 15's lines, the replica bitline and the written wordlines in the drawn array, read from the
+* extraction for each run (write_release_loads.inc, typed out by tb/column_loads.py; tb/run_slice.py runs this
+* deck), and every line's run outside the array (cells/wires.sp).
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../cells/control.sp
 .include ../cells/decoder.sp
 .include ../cells/wdriver.sp
 .include ../cells/bitcell.sp
+.include ../cells/wires.sp
+.include write_release_loads.inc
 
 .param tclk='vdd < 1.08 ? 20n : 10n'
 .param thold=0.5n
@@ -63,6 +68,8 @@ xbuf_din15 DIN15 stim_din vbench 0 sg13g2_buf_2
 xcontrol CLK RE WE A0 A1 A2 A3
 + RBLR AL0 AL1 AL2 AL3 DGATE DGATEB
 + RD_EN WR_EN WD_EN PCHG_N LAT_EN LAT_ENB vdd 0 control
+* the control's lines along the whole array (cells/wires.sp)
+xwires_control PCHG_N LAT_EN LAT_ENB WD_EN DGATE DGATEB 0 wires_control
 xdata DGATE DGATEB
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
 + DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
@@ -71,27 +78,31 @@ xdecoder AL0 AL1 AL2 AL3 RD_EN WR_EN
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + vdd 0 decoder
-* the replica column's bitline, precharged and never read here
-crblr RBLR 0 20f
 
-* column 15: write driver, the cells of rows 3 to 5, the write bitline wire estimate (cells/wires.sp)
+* column 15: write driver and the cells of rows 3 to 5
 xwd DL15 WD_EN BL BLB vdd 0 wdriver
 xcell3 WWL3 RWL3 BL BLB RBL0 RBL1 PL PLB vddc 0 bitcell
 xcell4 WWL4 RWL4 BL BLB RBL0 RBL1 PL PLB vddc 0 bitcell
 xcell5 WWL5 RWL5 BL BLB RBL0 RBL1 PL PLB vddc 0 bitcell
-cbl BL 0 18.6f
-cblb BLB 0 18.6f
 vpl PL 0 0
 vplb PLB 0 {vdd}
-crbl0 RBL0 0 18.6f
-crbl1 RBL1 0 18.6f
-* the other 15 cells of rows 3 to 5 (two write access gates each) and the wordline wire estimate
+* the other 15 cells of rows 3 to 5 (two write access gates each)
 XMrow_wwl3 0 WWL3 0 0 sg13_lv_nmos w=6u l=0.13u ng=30
 XMrow_wwl4 0 WWL4 0 0 sg13_lv_nmos w=6u l=0.13u ng=30
 XMrow_wwl5 0 WWL5 0 0 sg13_lv_nmos w=6u l=0.13u ng=30
-cwwl3 WWL3 0 10f
-cwwl4 WWL4 0 10f
-cwwl5 WWL5 0 10f
+
+* wire load outside the array: column 15's lines, the replica bitline (precharged, never read here) and every
+* wordline
+xwires
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 BL
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 BLB
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 RBL1
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PL
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 PLB
++ RBLR 0 wires
 * the other write drivers on WD_EN (two gates of 1u and one of 0.5u each, as in cells/wdriver.sp)
 XMcols_wden_n 0 WD_EN 0 0 sg13_lv_nmos w=30u l=0.13u ng=30
 XMcols_wden_p vdd WD_EN vdd vdd sg13_lv_pmos w=15u l=0.13u ng=30

@@ -78,13 +78,13 @@ def test_committed_includes_are_what_the_generator_types(tmp_path):
 
 def test_preload_as_ic_sets_each_cell_of_the_named_array():
     case = cases.parse("preload 2 0001\nreset\nread 2\n")
-    text = stimulus.write(case, "macro", "small.case", array="xdut.xarray", card=".ic")
+    text = stimulus.write(case, "macro", "small.case", array="xarray", card=".ic")
     lines = [line for line in text.splitlines() if line.startswith(".ic ")]
     assert len(lines) == 256
     # row 2 holds 0x0001: column 0 stores 1, column 1 stores 0; every other row stores 0
-    assert ".ic v(xdut.xarray.xcell_2_0.q)={1*vdd} v(xdut.xarray.xcell_2_0.qb)={0*vdd}" in lines
-    assert ".ic v(xdut.xarray.xcell_2_1.q)={0*vdd} v(xdut.xarray.xcell_2_1.qb)={1*vdd}" in lines
-    assert ".ic v(xdut.xarray.xcell_0_0.q)={0*vdd} v(xdut.xarray.xcell_0_0.qb)={1*vdd}" in lines
+    assert ".ic v(xarray.xcell_2_0.q)={1*vdd} v(xarray.xcell_2_0.qb)={0*vdd}" in lines
+    assert ".ic v(xarray.xcell_2_1.q)={0*vdd} v(xarray.xcell_2_1.qb)={1*vdd}" in lines
+    assert ".ic v(xarray.xcell_0_0.q)={0*vdd} v(xarray.xcell_0_0.qb)={1*vdd}" in lines
     assert ".nodeset" not in text
 
 
@@ -101,10 +101,11 @@ def test_latch_states_follow_dout_and_data_latch_bit_by_bit():
     assert ".ic v(xdut.xdata.xld0.x)={0*vdd} v(xdut.xdata.dl0b)={1*vdd}" in lines
 
 
-def test_latch_states_default_to_zero_and_only_with_a_core():
+def test_latch_states_default_to_zero_and_only_with_a_periphery():
     case = cases.parse("idle\n")
     assert (case.dout, case.data_latch) == (0, 0)
-    assert ".ic v(xcore.xsense3.latch)={0*vdd} v(xcore.xsense3.latchb)={1*vdd}" in stimulus.latches(case, "xcore")
+    assert ".ic v(xperiphery.xsense3.latch)={0*vdd} v(xperiphery.xsense3.latchb)={1*vdd}" in stimulus.latches(
+        case, "xperiphery")
     assert "xsense" not in stimulus.write(case, "core", "idle.case")
 
 
@@ -112,3 +113,19 @@ def test_latch_states_default_to_zero_and_only_with_a_core():
 def test_garbled_latch_state_fails(text):
     with pytest.raises(cases.CaseError):
         cases.parse(text)
+
+
+def test_ic_only_names_the_top_level_array_and_the_periphery(tmp_path):
+    case = tmp_path / "state.case"
+    case.write_text("preload 15 8000\ndout 0001\nidle\n")
+    out = tmp_path / "state.inc"
+    subprocess.run([sys.executable, os.path.join(ROOT, "tb", "stimulus", "stimulus.py"), str(case), str(out),
+                    "--ic-only", "--array", "xarray1", "--card", ".ic", "--periphery", "xperiphery1"], check=True)
+    lines = out.read_text().splitlines()[1:]
+    assert len(lines) == 256 + 32
+    # row 15 holds 0x8000: column 15 stores 1, column 14 stores 0; DOUT bit 0 high, bit 1 low
+    assert ".ic v(xarray1.xcell_15_15.q)={1*vdd} v(xarray1.xcell_15_15.qb)={0*vdd}" in lines
+    assert ".ic v(xarray1.xcell_15_14.q)={0*vdd} v(xarray1.xcell_15_14.qb)={1*vdd}" in lines
+    assert ".ic v(xperiphery1.xsense0.latch)={1*vdd} v(xperiphery1.xsense0.latchb)={0*vdd}" in lines
+    assert ".ic v(xperiphery1.xsense1.latch)={0*vdd} v(xperiphery1.xsense1.latchb)={1*vdd}" in lines
+    assert ".ic v(xperiphery1.xdata.xld0.x)={0*vdd} v(xperiphery1.xdata.dl0b)={1*vdd}" in lines

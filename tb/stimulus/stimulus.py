@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Type out a case file as the input sources of a bench: one PWL source a macro input, behind an sg13g2_buf_2.
 
-usage: stimulus.py CASE OUT.inc [--pins core|macro|predictor] [--array INSTANCE] [--core INSTANCE]
+usage: stimulus.py CASE OUT.inc [--pins core|macro|predictor] [--array INSTANCE] [--periphery INSTANCE]
        stimulus.py --loads OUT.inc [--pins core|macro|predictor]
 
 The times are expressions of the deck's parameters tclk (period), thold (input hold after the rising edge) and
@@ -94,18 +94,18 @@ def preload(case, array, card=".nodeset"):
     return lines
 
 
-def latches(case, core):
-    """The core's latches at the operating point, before any cycle opens them: the output latches
+def latches(case, periphery):
+    """The periphery's latches at the operating point, before any cycle opens them: the output latches
     holding the case's dout (latch high gives DOUT high) and the write data latches its data_latch. Always .ic:
     left alone, the operating point can put a latch at its balanced point
     (doc/failures/bench-output-latch-operating-point.rst), and a .nodeset is only a guess."""
     lines = []
     for bit in range(16):
         level = case.dout >> bit & 1
-        lines.append(f".ic v({core}.xsense{bit}.latch)={{{level}*vdd}} v({core}.xsense{bit}.latchb)={{{1 - level}*vdd}}")
+        lines.append(f".ic v({periphery}.xsense{bit}.latch)={{{level}*vdd}} v({periphery}.xsense{bit}.latchb)={{{1 - level}*vdd}}")
     for bit in range(16):
         level = case.data_latch >> bit & 1
-        lines.append(f".ic v({core}.xdata.xld{bit}.x)={{{level}*vdd}} v({core}.xdata.dl{bit}b)={{{1 - level}*vdd}}")
+        lines.append(f".ic v({periphery}.xdata.xld{bit}.x)={{{level}*vdd}} v({periphery}.xdata.dl{bit}b)={{{1 - level}*vdd}}")
     return lines
 
 
@@ -115,7 +115,7 @@ def command_line(argv):
     return " ".join(["python3 tb/stimulus/stimulus.py", *argv, "OUT"])
 
 
-def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset", command=None, core=None):
+def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset", command=None, periphery=None):
     command = command or f"python3 tb/stimulus/stimulus.py {source_name}"
     lines = [f"* Typed out by `make stimulus` as `{command}`; do not edit. Input sources of {source_name}"]
     for name, values in levels(case, pins).items():
@@ -126,8 +126,8 @@ def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset"
         raise SystemExit(f"{source_name} preloads rows: give the array instance with --array")
     if array:
         lines += preload(case, array, card)
-    if core:
-        lines += latches(case, core)
+    if periphery:
+        lines += latches(case, periphery)
     lines.append(f".param cycles={len(case.cycles)}")
     return "\n".join(lines) + "\n"
 
@@ -150,9 +150,9 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--pins", choices=("core", "macro", "predictor"), default="macro")
     parser.add_argument("--loads", action="store_true", help="write the output loads instead")
-    parser.add_argument("--array", help="the array instance whose cells preload sets, as xdut.xarray")
-    parser.add_argument("--core", help="the core instance whose output and data latches start from the case's dout"
-                        " and data_latch, as xdut")
+    parser.add_argument("--array", help="the array instance whose cells preload sets, as xarray")
+    parser.add_argument("--periphery", help="the periphery instance (annpred_periphery) whose output and data latches"
+                        " start from the case's dout and data_latch, as xdut")
     parser.add_argument("--ic-only", action="store_true", help="write only the initial cell states of --array")
     parser.add_argument("--card", choices=(".nodeset", ".ic"), default=".nodeset", help="how the cell states are set")
     parser.add_argument("--reset-edge", action="store_true",
@@ -176,10 +176,11 @@ def main(argv=None):
         with open(args.out, "w") as out:
             out.write(f"* Typed out by `make stimulus` as `{command}`; do not edit. Initial cell states of {os.path.basename(args.case)}"
                       f" on {args.array}\n")
-            out.write("\n".join(preload(case, args.array, args.card) + (latches(case, args.core) if args.core else [])) + "\n")
+            out.write("\n".join(preload(case, args.array, args.card) + (latches(case, args.periphery) if args.periphery else [])) + "\n")
         return
     with open(args.out, "w") as out:
-        out.write(write(case, args.pins, os.path.basename(args.case), args.array, args.reset_edge, args.card, command, args.core))
+        out.write(write(case, args.pins, os.path.basename(args.case), args.array, args.reset_edge, args.card, command,
+                        args.periphery))
 
 
 if __name__ == "__main__":

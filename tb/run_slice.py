@@ -1,0 +1,154 @@
+#!/usr/bin/env python3
+"""Run a column slice's deck on the extracted array's wire load, as a signoff command bench.
+
+usage: run_slice.py BENCH
+
+signoff sets SIGNOFF_DIR, SIGNOFF_NETLIST (the bench's cells, the extracted array among them) and SIGNOFF_HEADER
+(models, corner, temperature, supply and the mismatch seed). In SIGNOFF_DIR this writes BENCH_loads.inc
+(tb/column_loads.py), BENCH.sp (tb/BENCH.sp on the header and the netlist) and BENCH.log (ngspice's output), and
+prints the loads and every measure of the deck as 'name = number'.
+
+The deck's includes: the kit's standard cells are dropped, since the netlist holds those the bench lists; a
+project file is dropped when the netlist defines every subcircuit in it (the bench's cells, as signoff built them)
+and included otherwise (bitcell.sp, replica.sp, wires.sp); BENCH_loads.inc is the one written here. It exits
+non-zero on a missing variable or file, a net with no capacitor, an ngspice error, no analysis, or a measure of the
+deck without a value.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TB = Path(__file__).resolve().parent
+sys.path.insert(0, str(TB))
+import column_loads  # noqa: E402
+
+KIT_FILE = re.compile(r"(^|/)sg13g2_stdcell\.spice$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^\s*Undefined parameter|"
+                   r"Unable to open|Too (few|many) parameters for subcircuit|IC on non-existent node|"
+                   r"could not find a valid modelname|Warning from checkvalid|^Warning: (upper|lower) limit")
+MEASURE = re.compile(r"(?im)^\s*\.meas\w*\s+\w+\s+(\w+)")
+RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+
+
+class SliceError(RuntimeError):
+    pass
+
+
+def subcircuits(path):
+    with open(path) as netlist:
+        return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read())}
+
+
+def assemble(bench, deck_path, header, netlist, loads_path):
+    """The run deck: header, netlist, then the bench's deck with its includes sorted out."""
+    defined = subcircuits(netlist)
+    loads_name = f"{bench}_loads.inc"
+    lines = deck_path.read_text().split("\n")
+    out = [f"* {bench}, run by tb/run_slice.py", f'.include "{header}"', f'.include "{netlist}"']
+    seen_loads = False
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib":
+            continue  # the header loads the models
+        if keyword in (".include", ".inc"):
+            name = words[1].strip("'\"")
+            if KIT_FILE.search(name):
+                continue
+            if name == loads_name:
+                out.append(f'.include "{loads_path}"')
+                seen_loads = True
+                continue
+            path = (deck_path.parent / name).resolve()
+            if not path.is_file():
+                raise SliceError(f"{deck_path}: no file {name}")
+            if not subcircuits(path) <= defined:
+                out.append(f'.include "{path}"')
+            continue
+        out.append(line)
+    if not seen_loads:
+        raise SliceError(f"{deck_path}: no .include {loads_name}, so the extracted load would not reach the deck")
+    return "\n".join(out) + "\n"
+
+
+def judge(deck, log):
+    """The deck's measures from ngspice's output, in the deck's order; any error or missing value raises."""
+    if problems := [line.strip() for line in log.split("\n") if ERROR.search(line)]:
+        raise SliceError(f"ngspice: {problems[0]}" + (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
+    if "Doing analysis at TEMP" not in log:
+        raise SliceError("ngspice ran no analysis")
+    names = [name.lower() for name in MEASURE.findall(deck)]
+    if not names:
+        raise SliceError("the deck has no measure")
+    _, _, results = log.partition("Measurements for")
+    found = {}
+    for line in results.split("\n"):
+        if match := RESULT.match(line):
+            found.setdefault(match[1].lower(), match[2])
+    values = {}
+    for name in names:
+        text = found.get(name)
+        try:
+            value = float(text)
+        except (TypeError, ValueError):
+            raise SliceError(f"the measure {name} has no value ({text or 'not printed'})") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise SliceError(f"the measure {name} is {text}")
+        values[name] = text
+    return values
+
+
+def run(bench, decks=TB, slices=column_loads.SLICES):
+    """Loads, deck, ngspice and its measures, for the deck decks/BENCH.sp and the slice nodes slices[BENCH]."""
+    try:
+        folder, netlist, header = (Path(os.environ[f"SIGNOFF_{key}"]) for key in ("DIR", "NETLIST", "HEADER"))
+    except KeyError as error:
+        raise SliceError(f"{error.args[0]} is not set (signoff sets it for a command bench)") from None
+    deck_path = Path(decks) / f"{bench}.sp"
+    if bench not in slices:
+        raise SliceError(f"no slice {bench!r} in tb/column_loads.py")
+    for path in (deck_path, netlist, header):
+        if not path.is_file():
+            raise SliceError(f"no file {path}")
+    nodes = slices[bench]
+    try:
+        loads = column_loads.loads(netlist, nodes)
+    except column_loads.LoadError as error:
+        raise SliceError(str(error)) from None
+    loads_path = folder / f"{bench}_loads.inc"
+    loads_path.write_text(column_loads.include(bench, nodes, loads, netlist))
+    run_deck = folder / f"{bench}.sp"
+    run_deck.write_text(assemble(bench, deck_path, header.resolve(), netlist.resolve(), loads_path.resolve()))
+    log_path = folder / f"{bench}.log"
+    with open(log_path, "w") as log:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", run_deck.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SliceError(f"ngspice exited with {done.returncode}; see {log_path}")
+    try:
+        measures = judge(deck_path.read_text(), text)
+    except SliceError as error:
+        raise SliceError(f"{error}; see {log_path}") from None
+    return column_loads.figures(loads) + [f"{name} = {value}" for name, value in measures.items()]
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: run_slice.py BENCH", file=sys.stderr)
+        return 2
+    try:
+        lines = run(argv[0])
+    except (SliceError, OSError) as error:
+        print(f"run_slice: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,146 @@
+"""Tests of the slice runner (tb/run_slice.py): its deck, its reading of ngspice's output, and one RC run."""
+
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tb"))
+import run_slice  # noqa: E402
+
+# a pulse through 1k into the extracted array's 1p on A: tau 1 ns, so A crosses half the step at 0.693 ns
+NETLIST = """* the cells of a made-up bench
+.subckt array A VSS
+Cw0 A VSS 1p
+.ends array
+.subckt shared IN OUT
+R1 IN OUT 1k
+.ends shared
+"""
+HEADER = ".temp 25\n.param vdd=1\n"
+DECK = """* rc: one resistor into the array's wire
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.include shared.sp
+.include own.sp
+.include rc_loads.inc
+vin in 0 pulse(0 {vdd} 0.1n 1p 1p 10n 20n)
+xr in A shared
+xown A own_load
+.tran 1p 5n
+.meas tran t_in when v(in)='vdd/2' rise=1
+.meas tran t_a when v(a)='vdd/2' rise=1
+.meas tran delay_ns param='(t_a - t_in) * 1e9'
+.end
+"""
+OWN = ".subckt own_load N\nR1 N 0 1g\n.ends own_load\n"
+SLICES = {"rc": {"A": ["A"]}}
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    decks, run = tmp_path / "tb", tmp_path / "run"
+    decks.mkdir()
+    run.mkdir()
+    (decks / "rc.sp").write_text(DECK)
+    (decks / "shared.sp").write_text(NETLIST.split(".ends array\n")[1])
+    (decks / "own.sp").write_text(OWN)
+    (run / "cells.spice").write_text(NETLIST)
+    (run / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(run / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(run / "header.spice"))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    monkeypatch.setenv("HOME", str(tmp_path))  # no .spiceinit loads a kit
+    return decks, run
+
+
+def test_deck(bench):
+    decks, run = bench
+    text = run_slice.assemble("rc", decks / "rc.sp", run / "header.spice", run / "cells.spice", run / "rc_loads.inc")
+    includes = [line for line in text.split("\n") if line.startswith(".include")]
+    # the kit's cells and models and the netlist's own file are dropped; own.sp and the loads are kept
+    assert includes == [f'.include "{run / "header.spice"}"', f'.include "{run / "cells.spice"}"',
+                        f'.include "{(decks / "own.sp").resolve()}"', f'.include "{run / "rc_loads.inc"}"']
+    assert ".lib" not in text and text.startswith("* rc, run by")
+
+
+def test_deck_without_loads(bench):
+    decks, run = bench
+    (decks / "rc.sp").write_text(DECK.replace(".include rc_loads.inc\n", ""))
+    with pytest.raises(run_slice.SliceError, match="no .include rc_loads.inc"):
+        run_slice.assemble("rc", decks / "rc.sp", run / "header.spice", run / "cells.spice", run / "rc_loads.inc")
+
+
+def test_deck_with_a_missing_file(bench):
+    decks, run = bench
+    (decks / "own.sp").unlink()
+    with pytest.raises(run_slice.SliceError, match="no file own.sp"):
+        run_slice.assemble("rc", decks / "rc.sp", run / "header.spice", run / "cells.spice", run / "rc_loads.inc")
+
+
+def test_rc_run(bench):
+    decks, run = bench
+    lines = run_slice.run("rc", decks, SLICES)
+    assert lines[0] == "cap_a_ff = 1000.0000"
+    values = dict(line.split(" = ") for line in lines)
+    assert float(values["delay_ns"]) == pytest.approx(0.693, abs=0.01)
+    assert "cwire_a A 0 1000.0000f" in (run / "rc_loads.inc").read_text()
+
+
+def test_rc_run_on_a_schematic(bench):
+    decks, run = bench
+    (run / "cells.spice").write_text(NETLIST.replace("Cw0 A VSS 1p", "xcell A VSS cell"))
+    with pytest.raises(run_slice.SliceError, match="holds no capacitor"):
+        run_slice.run("rc", decks, SLICES)
+
+
+def test_rc_run_with_an_ngspice_error(bench):
+    decks, run = bench
+    (decks / "rc.sp").write_text(DECK.replace("xr in A shared", "xr in A nokit_shared"))
+    with pytest.raises(run_slice.SliceError, match="ngspice"):
+        run_slice.run("rc", decks, SLICES)
+
+
+def test_rc_run_with_a_failed_measure(bench):
+    decks, run = bench
+    (decks / "rc.sp").write_text(DECK.replace("rise=1\n.meas tran delay", "rise=3\n.meas tran delay"))
+    with pytest.raises(run_slice.SliceError, match="t_a"):
+        run_slice.run("rc", decks, SLICES)
+
+
+def test_unset_variable(bench, monkeypatch):
+    decks, _ = bench
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(run_slice.SliceError, match="SIGNOFF_NETLIST is not set"):
+        run_slice.run("rc", decks, SLICES)
+
+
+LOG = """
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+  Measurements for Transient Analysis
+
+t_in                =  1.005000e-10
+t_a                 =  7.936000e-10
+delay_ns            =  6.93100e-01
+"""
+MEASURED = ".meas tran t_in when v(in)=0.5 rise=1\n.meas tran t_a when v(a)=0.5 rise=1\n.meas tran delay_ns param='1'\n"
+
+
+def test_judge():
+    assert run_slice.judge(MEASURED, LOG) == {"t_in": "1.005000e-10", "t_a": "7.936000e-10", "delay_ns": "6.93100e-01"}
+
+
+@pytest.mark.parametrize("log, reason", [
+    (LOG.replace("t_a                 =  7.936000e-10\n", ""), "t_a has no value"),
+    (LOG.replace("7.936000e-10", "failed"), "t_a has no value"),
+    (LOG.replace("6.93100e-01", "nan"), "delay_ns is nan"),
+    (LOG + "Error: no such vector a\n", "ngspice: Error"),
+    (LOG + "Warning: IC on non-existent node xcell.q\n", "ngspice: Warning"),
+    (LOG.replace("Doing analysis", "Skipping"), "no analysis"),
+])
+def test_judge_fails(log, reason):
+    with pytest.raises(run_slice.SliceError, match=reason):
+        run_slice.judge(MEASURED, log)

@@ -126,7 +126,8 @@ The main job, the image bench at the typical corner:
 
     make setup image
 
-The tests (the read checker, the SNM measure, the stimulus and array generators and the predictor's RTL bench):
+The tests (the read checker, the SNM measure, the stimulus and array generators, the benches' wiring of the array
+and the predictor's RTL bench):
 
     make setup test
 
@@ -186,9 +187,9 @@ not taken, since it moves the figures (doc/design_review.rst, R9).
 
 | Folder | What it holds |
 |---|---|
-| cells/ | one block a file, hand-written SPICE; core.sp and annpred.sp join them; array.sp is typed out by cells/array.py |
+| cells/ | one block a file, hand-written SPICE; core.sp and annpred.sp join them, each also without its array (annpred_periphery, annpred_open); array.sp is typed out by cells/array.py |
 | rtl/ | the predictor generator, its synthesis script and the script that types its gates out as SPICE |
-| tb/ | benches (ngspice decks) and the RTL testbenches |
+| tb/ | benches (ngspice decks) and the RTL testbenches; a bench that sets or probes cell states holds the array at its top level beside the rest, so that an extracted array's inner nets can be named |
 | tb/stimulus/ | the benches' input sources, output loads and preloads, typed out from tests/cases by stimulus.py beside them |
 | tb/measure/ | the project's own measurements: the read checker (check_reads.py, with the case reader cases.py) and the SNM measure |
 | tests/ | tests of the project's own measurements and generators; tests/cases holds the case files that benches and tests read, tests/faults the planted faults |
