@@ -81,10 +81,10 @@ test: predictor layout
 	$(MAKE) -s logic
 
 # the main job: the image bench at typical
-image: predictor
+image: predictor layout
 	signoff sim signoff/annpred.toml image --corner tt
 
-signoff: predictor
+signoff: predictor layout
 	signoff run signoff/annpred.toml
 
 # Each block's shortest bench at the crossings of the supply and temperature ranges; run once by hand, not in CI.
@@ -94,7 +94,7 @@ CROSS_OUT     ?= $(BUILD)/crossings
 CROSS_POINTS  ?= ss:0.9:0 ff:0.9:85 ss:0.9:85 ff:1.32:0
 CROSS_BENCHES ?= predictor_gates_n1 predictor_gates_n0 snm leakage write_release column_mc
 CROSS_JOBS    ?= 2
-crossings: predictor
+crossings: predictor layout
 	@failed=""; \
 	for b in $(CROSS_BENCHES); do \
 	  case $$b in snm) n="--samples 20";; column_mc) n="--samples 2";; *) n="";; esac; \

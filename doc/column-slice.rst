@@ -104,8 +104,8 @@ as before.
      - 16.52, 16.96
      - 18.6
    * - RBLR (replica column)
-     - 15.46
-     - 17.76
+     - 20.42 (15.46 in the first drawing)
+     - 22.72 (17.76)
      - 18.6
    * - RWL15, WWL15
      - 26.96, 32.18
@@ -116,7 +116,8 @@ as before.
      - 451.43, 487.08
      - 150.0
 
-RBL0 couples 7.4 fF to PL and 7.1 fF to BL, and RWL15 7.6 fF to WWL15; RBLR has 11.2 fF of its 15.5 fF to VDDC.
+RBL0 couples 7.4 fF to PL and 7.1 fF to BL, and RWL15 7.6 fF to WWL15. In the first drawing RBLR had 11.2 fF of its
+15.5 fF to VDDC and nothing on its other side.
 
 CPU time
 --------
@@ -353,3 +354,9 @@ replica bitline (22.2 fF on RBL0 against 17.8 fF on RBLR, with the runs outside;
 the strobe comes earlier against a read bitline's fall. With 4.42 fF more on RBLR, so that it carries what RBL0
 does, sample 1 at ss gave 165.6 mV (a copy of the deck, `signoff sim --samples 2`).
 
+The fix is in the layout: the replica column now carries a VSS line where a real column has BL, so RBLR has a
+read bitline's neighbours and 20.42 fF in the array (doc/failures/layout-replica-bitline-load.rst). The ten samples
+above were run on the first drawing. On the fixed drawing, in the CI run of commit 373ae21 (200 samples a
+corner), the least miss margin is 200.1 mV at ss and 640.8 mV at ff, and the least hit margin 563.8 mV at ss and
+582.6 mV at ff, with no failure. The slice then also carried the control lines' wire along the array
+(cells/wires.sp, 17.0 fF each), which the runs above did not.

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again when a second set of cases came in. Each row gives
 the failing case in short, its severity, what the design does about it, and the test or run that covers it with
-its latest result. "CI run" is the CI run of commit 421a5ed (see the README's results); all of them come
-from schematics with estimated wire loads, since nothing is drawn yet.
+its latest result. "CI run" is the CI run of commit 373ae21 (see the README's results). The array is drawn and
+extracted there: every bench that holds the array simulates its extraction with the periphery as schematic, and
+the column slices take the extracted line loads.
 
 First review
 ------------
@@ -25,8 +26,8 @@ First review
      - Sum starting at 2^N (no rounding adder), clock gates on the sum and count (read flag), PRED (window end)
        and NSEL (window start), read enable on the predecoders only, self-timed RWL.
      - The power bench prints power_uw, core_uw and predictor_uw (the generator's own supply inside the macro)
-       apart at N = 4 with a fixed 50% stream, over one whole window of 16 reads. CI run, tt, schematic:
-       259.5 uW, of which the core 79.8 uW and the generator 179.7 uW, with no read, glitch or PRED error (function_typical met). The power row is missed and
+       apart at N = 4 with a fixed 50% stream, over one whole window of 16 reads. CI run, tt, extracted array:
+       273.9 uW, of which the core 94.5 uW and the generator 179.4 uW, with no read, glitch or PRED error (function_typical met). The power row is missed and
        pending, and the generator takes twice its 85 uW budget; three attempts at the generator are recorded in
        doc/failures/predictor-power.rst.
    * - R2
@@ -36,7 +37,7 @@ First review
      - The replica column's strobe opens the output latch once, after the slowest column has tripped.
      - access measures the last DOUT crossing after a previous DOUT equal to the pred word and to its complement
        (moved_bits counts bits that move when they must hold); image and power count every read with more than
-       one DOUT transition as an error. CI run, schematic: access 2.45 to 5.13 ns over the five corners at 0.9 V,
+       one DOUT transition as an error. CI run, extracted array: access 2.84 to 5.98 ns over the five corners at 0.9 V,
        no wrong or moved bit; image counted no glitch at any of the five corners, nor power at tt, nor energy
        at tt (every DOUT bit of its 8 reads). The CI run of ff95244 had counted one glitch in image at ss,
        before the first read, from output latches that the operating point left balanced; the bench now sets
@@ -48,8 +49,9 @@ First review
      - Inputs latched at the rising edge; the write driver has its own enable, held until a replica of the write
        wordline path shows the wordline low.
      - column_mc writes both values into the far cell through the real control and decoder and judges the stored
-       nodes at the next rising edge, 200 samples at ss and ff: no failure in either (least read margin 182.7 mV at
-       ss, 589.5 mV at ff; CI run, schematic; 49 mV at ss in the first cut). The image bench holds inputs only for the stated hold time, and
+       nodes at the next rising edge, 200 samples at ss and ff: no failure in either (least miss margin 200.1 mV at
+       ss and 640.8 mV at ff, least hit margin 563.8 and 582.6 mV; CI run, slice on the extracted loads; 49 mV at ss
+       in the first cut). The image bench holds inputs only for the stated hold time, and
        write_release (second review, case 1) writes three rows in a row at every corner.
    * - R4
      - The adder had half a cycle after a slow DOUT, and a wrong predictor passes every read-back row.
@@ -63,29 +65,30 @@ First review
      - minor
      - PRED loads on the falling edge after the window ends, when the self-timed RWL has ended.
      - The image bench's N = 0 pass prints pred_margin_ns, the least time from a read wordline falling to a pred
-       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.48 to 8.62 ns over the five corners
-       (5.48 ns at tt).
+       line moving, which must be positive at every corner (project row pred_margin). CI run: 5.23 to 8.12 ns over the five corners
+       (5.23 ns at tt).
    * - R6
      - Leakage taken from the macro's VDD counts the periphery.
      - minor
      - The array's cell supply is a pin of its own; the array is measured alone with its lines held at the
        precharged and idle levels.
      - leakage prints the array per bit (the row) and leakage_core the whole core, each in both data states
-       with the states checked. CI run at ff: 1.52 nA a bit for the array, 1.38 uA for the whole core.
+       with the states checked. CI run at ff, extracted array: 1.51 nA a bit for the array, 1.37 uA for the whole core.
    * - R7
      - The transistor-level benches overrun CI's time.
      - serious for CI
      - column_mc is a one-column slice of at most 6 cycles; the image bench runs the predictor's RTL through
        d_cosim, because the gate-level predictor took far longer than its budget; power keeps the gate netlist.
      - The README lists the time of each bench's runs and of the whole CI run. The first cut's CI took 81 minutes
-       on 8 cores; the cuts of R9 brought it to 57 minutes and then 39 minutes, within the 45 allowed.
+       on 8 cores; the cuts of R9 brought it to 57 minutes and then 39 minutes on schematics, and the drawn array's
+       extraction to 42 minutes, within the 45 allowed.
 
    * - R8
      - The fixed part of a read may reach 0.4 pJ, which puts the energy ratio near its limit.
      - minor
      - Fixed part budgeted at 0.20 pJ.
-     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V: ratio 0.237, fixed part
-       0.130 pJ, 26.1 fJ a mispredicted column.
+     - energy prints fixed_pj and per_column_fj beside the ratio. CI run at tt, 0.9 V, extracted array: ratio 0.288,
+       fixed part 0.188 pJ, 29.1 fJ a mispredicted column.
 
 Second review
 -------------
@@ -110,8 +113,8 @@ Second review
        after the rising edge. It counts a wrong row, WWL4 rising in the first write's cycle, and latches reopening
        before WWL3 is low (write_errors), and prints the time from WWL3 low to the latches reopening
        (release_margin_ns), and latch_close_ns, the time from the clock pin to the last input-latch gate past
-       half supply. CI run, schematic: no error at any corner, release margin 0.55 to 2.05 ns, latches closed 0.05
-       to 0.20 ns after the clock pin.
+       half supply. CI run, on the extracted loads: no error at any corner, release margin 0.62 to 2.31 ns, latches
+       closed 0.07 to 0.26 ns after the clock pin (doc/failures/control-data-latch-wire.rst).
        The image bench also changes every input the stated hold time after each rising edge.
    * - 2
      - A replica column outside the drawn array keeps its estimated load while the real bitlines grow.
@@ -169,15 +172,21 @@ them. "CI run" below is the CI run named in the README's results.
        less CPU but moved the miss margin by 7.8 mV and the hit margin by 11.5 mV.
      - One slice sample timed before the 400 were run, and the slice compared with the whole column
        (doc/column-slice.rst). The README's bench table gives each bench's runs and CPU time and the whole CI
-       run's wall time: 39 minutes on 8 cores (the runs add up to about 16,900 s), within the 45 allowed and over the
+       run's wall time: 42 minutes on 8 cores with the extracted array (the runs add up to about 18,300 s), within the 45 allowed and over the
        aim of 30. Two single runs still exceed 15 minutes (image and power, pending as run_time).
    * - R10
      - Preloads of inner cell nodes through the core stop working once the array is extracted.
      - serious
-     - Benches that set cell states will instantiate the array at their top level beside the periphery, or write
-       their words.
-     - Not built yet: nothing is drawn. Today leakage preloads a top-level array; access, energy, power and
-       leakage_core preload through the core.
+     - Every bench that sets or probes cell states (access, energy, power, leakage_core, leakage, and image for
+       its .nodeset) places the array at its top level beside the periphery (annpred_periphery, or annpred_open
+       in the macro), so that its preloads name xarray.xcell_R_C.q; tests/test_bench_netlists.py checks the
+       wiring and that every preset node exists.
+     - On schematics each moved bench gave the figures of the CI run of commit 421a5ed again (access at ss 5.13 ns,
+       energy ratio 0.237, leakage_core 1.38 uA, power 259.5 uW, image 0 errors; signoff sim, 2026-12-25). On
+       the extracted array before its layout key landed in signoff/annpred.toml: `signoff sim` of access at ss
+       (5.97 ns), energy at tt (ratio 0.288), leakage_core at ff (1.37 uA, 6 states held) and image at tt (0
+       errors), with no warning of a missing node. Power's first run on the extracted array was the CI run
+       (273.9 uW, no PRED error), as was every other corner.
    * - R11
      - Power at N = 0 was never budgeted and may not fit.
      - serious
@@ -189,8 +198,9 @@ them. "CI run" below is the CI run named in the README's results.
      - The strobe is not moved earlier. It is now later: the replica's data device is six times the cell's
        length, which restored the margin (doc/failures/column-read-margin.rst).
      - column_mc reruns at ss and at ff, 200 samples each, with the least miss margin and hit margin held to
-       100 mV by project rows miss_margin and hit_margin. CI run: no failure; least miss margin 182.7 mV at ss and 630.4 mV at ff, least hit margin 570.1 mV and 589.5 mV. Read access at 0.9 V ss
-       5.13 ns, within the plan's 5.5 ns.
+       100 mV by project rows miss_margin and hit_margin. CI run, slice on the extracted loads: no failure; least miss margin 200.1 mV at ss and 640.8 mV at ff,
+       least hit margin 563.8 mV and 582.6 mV. Read access at 0.9 V ss 5.98 ns on the extracted array, over the
+       plan's 5.5 ns and within the specification's 8 ns.
    * - R13
      - A model without a DOUT term would miss the core by over 20% on a stream of distinct words.
      - serious
@@ -199,22 +209,29 @@ them. "CI run" below is the CI run named in the README's results.
    * - R14
      - Dummy cells drawn as working cells break LVS or draw current from a balanced latch.
      - minor
-     - Every dummy device has all its terminals on one rail.
-     - Not built yet: nothing is drawn.
+     - Every dummy device has all its terminals on one rail: NMOS on VSS, PMOS on VDDC, the pull-down gates cut
+       from the pull-ups and tied down on pads of their own (doc/layout.rst).
+     - LVS in the drawn array's configuration matches with the 780 dummy devices dropped (700 in the dummy cells, five in each replica cell), and the extracted
+       array's leakage row holds (CI run: SIGNOFF PASS for signoff/annpred_array.toml, 1.51 nA a bit at ff).
    * - R15
      - With the wires extracted, column_mc's wordlines lose part of their load.
      - minor
-     - column_mc will read the extracted capacitance of its wordlines and column lines.
-     - Not built yet: nothing is drawn.
+     - column_mc and write_release are command benches: tb/column_loads.py reads the extracted capacitance of
+       the slice's column lines, its wordlines (rows 0 to 14 summed on the merged lines) and the replica bitline
+       from the netlist that signoff hands the bench, and the slice carries them. The control's write-wordline
+       replica load was raised to the extracted 32 fF.
+     - column_mc prints the capacitances it read (CI run: BL 14.94, RBL0 19.88, PL 14.22, RBLR 20.42, RWL15 26.97,
+       WWL15 32.31 fF in the array) beside its margins. The first drawing gave RBLR 15.46 fF and cut the least
+       miss margin at ss to 99 mV (doc/failures/layout-replica-bitline-load.rst).
    * - R16
      - The array's analog configuration had no locked limits.
      - minor
      - signoff/annpred_array.toml includes the locked array limits and holds the array alone, with the bench
        array_leakage.
-     - CI run: the row met on the schematic (1.52 nA a bit at ff); its extracted item stays pending until
-       the array is drawn.
+     - CI run: the row met on the extracted array (1.51 nA a bit at ff), with zero DRC errors in the kit's decks,
+       an LVS match and the planted layout fault caught by LVS.
    * - R17
      - The power table's first-cut column took the generator's figure from its own bench.
      - minor
      - The figure is the generator's share inside the macro; the power bench prints it beside the core's.
-     - power prints core_uw and predictor_uw. CI run at tt: 259.5 uW, of which the core 79.8 uW and the generator 179.7 uW.
+     - power prints core_uw and predictor_uw. CI run at tt, extracted array: 273.9 uW, of which the core 94.5 uW and the generator 179.4 uW.

@@ -65,60 +65,91 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 
 ## Results
 
-Every figure below comes from schematics with estimated wire loads (nothing is drawn yet), from the CI run of
-2026-12-24 on commit 421a5ed (`bash .ci/run` on a clean clone, `signoff run signoff/annpred.toml`), unless the row
-says otherwise. "Pending" rows stand in signoff/pending with their reason.
+The bitcell array is drawn (layout/array.py, doc/layout.rst) and every bench that holds it simulates its
+extraction (capacitance only, dummies included) with the periphery as schematic; the column slices (column_mc,
+write_release) load their lines with the extracted capacitances. Every figure below comes from the CI run of
+2026-12-25 on commit 373ae21 (`bash .ci/run` on a clean clone, `signoff run` of signoff/annpred.toml and
+signoff/annpred_array.toml) unless the row says otherwise. "Extracted" means the extracted array with the
+periphery as schematic (signoff's table calls these rows "met on the schematic", since part of what they simulate
+is schematic); "schematic" means no part of the bench is drawn. "Pending" rows stand in signoff/pending with their
+reason.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| read_access: clock to valid DOUT, mispredicted read, far row, 0.9 V | at most 8 ns | 5.13 ns | ss (2.45 to 5.13 ns over the five corners) | met |
-| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.237 (fixed part 0.130 pJ, 26.1 fJ a mispredicted column) | tt | met |
-| energy_ratio_stretch | at most 0.5 (stretch) | 0.237 | tt | met |
-| mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff | ss, ff | met |
-| hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | 258.0 mV (signoff's goal figure; mean 310.1 mV, sigma 13.0 mV, 100 samples) | ff, the worst of the five corners | met |
-| leakage: array, per bit, worse data state | at most 2 nA | 1.52 nA | ff | met |
-| image: 16-row image written and read back, errors | 0 | 0 at every corner (no wrong read, no DOUT glitch, no PRED error) | every corner | met |
-| function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | met |
-| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 259.5 uW (core 79.8 uW, predictor 179.7 uW) | tt | pending |
-| model_energy: model against transistors | within 15% | no model yet | | pending |
-| logic_bench: predictor RTL self-check, failures | 0 | 0 (547 windows) | Icarus | met |
-| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | met |
-| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | no flow yet | | pending |
-| array_leakage (drawn array's configuration): the array alone, per bit | at most 2 nA | 1.52 nA on the schematic; nothing drawn to extract | ff | pending |
+![The drawn array: 16 x 16 cells, the replica column and the dummy rows and columns](doc/layout_array.png)
+
+The array is 125.31 x 45.92 um with its dummies and straps (signoff's figure array.area_um2 = 5754.2), at a bit
+pitch of 6.49 x 2.50 um.
+
+| Row | Limit | Figure | Where | From | Status |
+|---|---|---|---|---|---|
+| read_access: clock to valid DOUT, mispredicted read, far row, 0.9 V | at most 8 ns | 5.98 ns | ss (2.84 to 5.98 ns over the five corners) | extracted | met |
+| energy_ratio: read energy at 100% over 0% correct prediction, 0.9 V | at most 0.6 | 0.288 (fixed part 0.188 pJ, 29.1 fJ a mispredicted column) | tt | extracted | met |
+| energy_ratio_stretch | at most 0.5 (stretch) | 0.288 | tt | extracted | met |
+| mismatch_failures: worst column, writes and reads both ways | 0 of 200 samples | 0 at ss, 0 at ff | ss, ff | slice on extracted loads | met |
+| hold SNM, mean minus 4 sigma, 0.9 V (goal over the ten mean and sigma rows) | at least 120 mV | 258.0 mV (signoff's goal figure; mean 310.1 mV, sigma 13.0 mV, 100 samples) | ff, the worst of the five corners | schematic (one cell) | met |
+| leakage: array, per bit, worse data state | at most 2 nA | 1.51 nA | ff | extracted | met |
+| image: 16-row image written and read back, errors | 0 | 0 at every corner (no wrong read, no DOUT glitch, no PRED error) | every corner | extracted | met |
+| function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | extracted | met |
+| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 273.9 uW (core 94.5 uW, predictor 179.4 uW) | tt | extracted | pending |
+| model_energy: model against transistors | within 15% | no model yet | | | pending |
+| logic_bench: predictor RTL self-check, failures | 0 | 0 (547 windows) | Icarus | RTL | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
+| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | no flow yet | | | pending |
+| array_leakage (drawn array's configuration): the array alone, per bit | at most 2 nA | 1.51 nA | ff | extracted | met |
+| drawn array: DRC (the kit's KLayout decks), LVS, extraction | 0 errors, a match | 0 errors, a match, SIGNOFF PASS | | layout | met |
 
 The project's own rows, beside the specification's:
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| miss_margin: mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 182.7 mV at ss, 630.4 mV at ff | ss, ff | met |
-| hit_margin: correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 570.1 mV at ss, 589.5 mV at ff | ss, ff | met |
-| core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 1.38 uA | ff | met |
-| write_release_errors (second review, case 1) | 0 | 0 | every corner | met |
-| write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.20 ns (0.05 to 0.20 ns) | ss | met |
-| write_release_margin: written wordline low to latches reopening | at least 0.2 ns | 0.55 ns | ff | met |
-| predictor_gates_n1, predictor_gates_n0: gate netlist on the image case's reads, rows 0 to 7 and rows 6 to 15, PRED errors (case 3) | 0 | 0 and 0 | ss | met |
-| predictor_power_alone: the generator's own supply in the power bench | at most 85 uW (stretch, the budget) | 179.7 uW | tt | missed |
-| predictor_power_pred: PRED against the window average on the power stream, errors | 0 | 0 | tt | met |
-| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.48 ns (tt; 5.48 to 8.62 ns over the five corners) | every corner | met |
-| energy_reads: every DOUT bit of the energy bench's 6 reads, wrong reads and glitches | 0 | 0 | tt, 0.9 V | met |
-| leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | met |
+| Row | Limit | Figure | Where | From | Status |
+|---|---|---|---|---|---|
+| kit_rules: LU.b and the wide-line spacing on the drawn GDS, by layout/kit_rules.py | 0 violations | 0 | the GDS | layout | met |
+| miss_margin: mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 200.1 mV at ss, 640.8 mV at ff | ss, ff | slice on extracted loads | met |
+| hit_margin: correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 563.8 mV at ss, 582.6 mV at ff | ss, ff | slice on extracted loads | met |
+| core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 1.37 uA | ff | extracted | met |
+| write_release_errors (second review, case 1) | 0 | 0 | every corner | slice on extracted loads | met |
+| write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.26 ns (0.07 to 0.26 ns) | ss | slice on extracted loads | met |
+| write_release_margin: written wordline low to latches reopening | at least 0.2 ns | 0.62 ns | ff | slice on extracted loads | met |
+| predictor_gates_n1, predictor_gates_n0: gate netlist on the image case's reads, rows 0 to 7 and rows 6 to 15, PRED errors (case 3) | 0 | 0 and 0 | ss | schematic | met |
+| predictor_power_alone: the generator's own supply in the power bench | at most 85 uW (stretch, the budget) | 179.4 uW | tt | extracted | missed |
+| predictor_power_pred: PRED against the window average on the power stream, errors | 0 | 0 | tt | extracted | met |
+| pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.23 ns (tt; 5.23 to 8.12 ns over the five corners) | every corner | extracted | met |
+| energy_reads: every DOUT bit of the energy bench's 6 reads, wrong reads and glitches | 0 | 0 | tt, 0.9 V | extracted | met |
+| leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | extracted | met |
+
+Every row that was met on schematics with estimated wire loads is still met with the extracted array. The
+drawing moved the figures through its loads: the wordlines carry 27 fF (read) and 32 fF (write) of wire against
+an estimate of 10 fF, and the control's lines along the array (precharge, latch and write enables, data latch
+gates) now carry 17 fF of estimated wire each at the drawn pitch, which the estimate before did not count. So
+read access at ss rose from 5.13 to 5.98 ns, the energy ratio from 0.237 to 0.288 (its fixed part from 0.130 to
+0.188 pJ), and power from 259.5 to 273.9 uW (the core from 79.8 to 94.5 uW), against the CI run of commit 421a5ed
+on schematics. Two design failures came with the drawing, each with its note in doc/failures/: the replica
+bitline first carried less wire than the read bitlines, which cut the least miss margin at ss to 99 mV
+(layout-replica-bitline-load.rst), and the data latches' gate closed too late with its wire counted
+(control-data-latch-wire.rst).
 
 The read margins come from the replica column's timing: its data device is six times the cell's length, so the
 strobe waits for a slow cell under mismatch (doc/failures/column-read-margin.rst). The first cut's least miss margin
-was 49 mV at ss. The least of 200 samples at ss is 182.7 mV on the slice in use, 203.2 mV on the slice's first form
-(CI run of commit 6f64f6b): the two draw different mismatch for the same seed (doc/column-slice.rst). The leakage figure rose from 1.47 to 1.52 nA a bit with it, since a longer device leaks more in
-this kit. The core's idle leakage is lower than the first cut's 3.59 uA because that bench read it while an address
+was 49 mV at ss. The least of 200 samples at ss is 200.1 mV on the extracted loads, and was 182.7 mV on the
+estimated loads (CI run of commit 421a5ed) and 203.2 mV on the slice's first form (CI run of commit 6f64f6b): the
+slice forms draw different mismatch for the same seed (doc/column-slice.rst). The array's leakage rose from 1.47
+to 1.52 nA a bit with the longer replica device on schematics, since a longer device leaks more in this kit; the
+extracted array gives 1.51 nA. The core's idle leakage is lower than the first cut's 3.59 uA because that bench read it while an address
 edge was still passing the open input latches (doc/failures/bench-leakage-core-address-edge.rst).
 
 The planted fault wdriver_bl_data_phase (tests/faults/) gates the write driver's BL pull-down by the data instead
 of its complement; signoff reruns write_release_errors at every corner on a patched copy, and the faults check passed (the row failed on the copy).
+The planted layout fault layout_word_contact leaves the word gates' contact out of the drawing script; the drawn
+array's configuration rebuilds the GDS on a patched copy, its LVS fails there, and the faults check passed.
 Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (ss and ff at
-0.9 V and 85 C, ss at 0.9 V and 0 C, ff at 1.32 V and 0 C), outside CI: every row held (doc/crossings.rst).
+0.9 V and 85 C, ss at 0.9 V and 0 C, ff at 1.32 V and 0 C), outside CI: every row held (doc/crossings.rst). Those
+runs were on schematics with estimated wire loads, before the array was drawn, and were not rerun on the
+extraction.
 
 ## Running it
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog,
-Yosys with read_slang, Python 3 with pytest, and `signoff`, the project's sign-off command. The IHP SG13G2 kit is
+Yosys with read_slang, KLayout with its Python module (the Python in `PYTHON_EXE`, default /opt/eda/bin/python3,
+draws and measures the layout), Magic and netgen (which signoff uses for LVS and extraction), Python 3 with
+pytest, and `signoff`, the project's sign-off command. The IHP SG13G2 kit is
 expected under `PDK_ROOT` (default /opt/pdk). `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending.
 
@@ -126,14 +157,16 @@ The main job, the image bench at the typical corner:
 
     make setup image
 
-The tests (the read checker, the SNM measure, the stimulus and array generators, the benches' wiring of the array
-and the predictor's RTL bench):
+The tests (the read checker, the SNM measure, the stimulus and array generators, the benches' wiring of the array,
+the kit-rule measure, the column slices' load reader and runner, and the predictor's RTL bench); they also draw
+the array's GDS:
 
     make setup test
 
 `bash .ci/run` does what CI does: it builds everything from source, runs the tests, prints signoff/pending and
 runs `signoff run` on each configuration in signoff/, the drawn array's (signoff/annpred_array.toml) first.
-`make crossings` runs each block's shortest bench once at the crossings of the supply and temperature ranges
+`make layout` draws the array into build/layout/array.gds and `make pictures` renders doc/layout_array.png and
+doc/layout_bitcell.png from it; `make kit_rules` measures LU.b and the wide-line spacing on it. `make crossings` runs each block's shortest bench once at the crossings of the supply and temperature ranges
 (outside CI; doc/crossings.rst).
 
 No block has a feedback amplifier or a self-biased circuit, so no stability or start-up row applies.
@@ -141,57 +174,55 @@ No block has a feedback amplifier or a self-biased circuit, so no stability or s
 ### CPU time of the benches
 
 One ngspice run a bench, one thread, every simulation on the KLU solver. The times are the wall time of each run
-(from its deck's and log's file times) in the CI run of commit 421a5ed, with 8 runs at a time on 8 cores, so close
-to each run's CPU time on a loaded machine; the figures come from schematics. The same runs take different times
-from one CI run to the next: write_release, which did not change, took 17 to 21 s a run here and 28 to 39 s in the
-CI run of commit 6f64f6b.
+(from its files' times) in the CI run of commit 373ae21, with 8 runs at a time on 8 cores, so close to each run's
+CPU time on a loaded machine. Every bench that holds the array simulates its extraction: 3,420 devices, 780 of
+them dummies with every terminal on one rail, which LVS drops but the simulation keeps, and about 11,700 capacitors. The same runs take
+different times from one CI run to the next: write_release took 17 to 21 s a run in the CI run of commit 421a5ed
+and 28 to 39 s in that of commit 6f64f6b.
 
 | Bench | What it simulates | Runs in CI | Time a run | Budget a run |
 |---|---|---|---|---|
 | logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s | 600 s with the flow |
-| predictor_gates_n1 | the predictor's gates alone, the image case's reads of rows 0 to 7 at N = 1 after one write, 12 cycles | ss | 267 s | 800 s for both halves |
-| predictor_gates_n0 | the same, the reads of rows 6 and 7 at N = 1 and 8 to 15 at N = 0, 13 cycles | ss | 291 s | (with n1) |
-| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.3 s a sample (144 s in all) | 400 s with the state benches |
-| column_mc | the far column as a slice of 470 devices (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 18.3 s a sample on average (12.9 to 31.1 s); 7,333 s in all | 22 s |
-| write_release | control, decoder, a write driver and 3 cells, 5 cycles | 5 corners, and 5 more with the planted fault | 17 to 21 s | 600 s for the fault |
-| access | the core, row 15 and the output latches preloaded, two reads and an idle cycle (2.6 cycles) | 5 corners at 0.9 V | 118 to 157 s | 200 s |
-| energy | the core, six rows preloaded, six reads (6.6 cycles) | tt at 0.9 V | 264 s | 300 s |
-| leakage | the array alone, two states | ff | 13 s | 400 s with the state benches |
-| array_leakage | the same deck, in the drawn array's configuration, beside the macro's sign-off | ff | 19 s (the check's time) | 400 s |
-| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 220 s | 400 s with the state benches |
-| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles | 5 corners | 1,152 to 1,236 s | 1,100 s |
-| power | the whole macro with the predictor's gates, one whole window of 16 reads at N = 4, 19 cycles | tt | 1,629 s | 900 s |
+| kit_rules | layout/kit_rules.py on the drawn GDS | 1 | about 1 s | (with the array) |
+| predictor_gates_n1 | the predictor's gates alone, the image case's reads of rows 0 to 7 at N = 1 after one write, 12 cycles | ss | 270 s | 800 s for both halves |
+| predictor_gates_n0 | the same, the reads of rows 6 and 7 at N = 1 and 8 to 15 at N = 0, 13 cycles | ss | 298 s | (with n1) |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.3 s a sample (152 s in all) | 400 s with the state benches |
+| column_mc | the far column as a slice of 470 devices on the extracted loads (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 15.7 s a sample on average (12 to 23 s); 6,261 s in all | 22 s |
+| write_release | control, decoder, a write driver and 3 cells on the extracted loads, 5 cycles | 5 corners, and 5 more with the planted fault | 21 to 25 s | 600 s for the fault |
+| access | the core, row 15 and the output latches preloaded, two reads and an idle cycle (2.6 cycles) | 5 corners at 0.9 V | 159 to 216 s | 200 s |
+| energy | the core, six rows preloaded, six reads (6.6 cycles) | tt at 0.9 V | 353 s | 300 s |
+| leakage | the array alone, two states | ff | 20 s | 400 s with the state benches |
+| array_leakage | the same deck, in the drawn array's configuration, beside the macro's sign-off | ff | the configuration's checks: DRC 36 s, LVS and extraction 23 s, the leakage row 64 s, the layout fault 6 s | 400 s with DRC, LVS and extraction |
+| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 295 s | 400 s with the state benches |
+| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles | 5 corners | 1,506 to 1,647 s | 1,100 s |
+| power | the whole macro with the predictor's gates, one whole window of 16 reads at N = 4, 19 cycles | tt | 1,837 s | 900 s |
 
-The whole CI run of commit 421a5ed on a clean clone took 39 minutes (23:59 on 2026-12-24 to 00:38 UTC on
-2026-12-25, 8 cores, rc 0, SIGNOFF OPEN for both configurations), within the 45 minutes allowed and over the
-specification's aim of 30. The CI run of commit 6f64f6b took 57 minutes and the first cut's 81. The runs add up to
-about 16,900 s, so even packed perfectly they need 35 minutes on 8 cores. A machine with 2 cores would not finish
-inside CI's two hours: 16,900 s over 2 cores is 2.3 hours at this run's speeds, and the one run also timed alone on
-this machine (image at tt, 1,080 s with nothing else running, on the deck before its run was cut 0.7 cycles short)
-was only 10% faster than under CI's load, which leaves about two hours of runs before the build, the tests and the
-run's tail. signoff starts the locked rows' runs first: the five image runs
-(19 to 21 minutes each) and the power run (27 minutes) start at once, the 400 column_mc samples fill the other
-cores and then the freed ones until about 33 minutes in, and the project rows' runs come last, so the two halves of
-predictor_gates and leakage_core (4 to 5 minutes each, side by side) end the run before the planted fault's five
-runs. Two single runs, image and power, exceed the 15-minute cap for one run (pending as run_time); their time goes
-into evaluating every transistor at each Newton iteration (the image run at tt: 43,936 iterations over 11,611 time
-points, 1,178 s of its 1,324 s in loading the devices, from ngspice's rusage on a rerun outside signoff of the first
-cut's image deck), and neither can lose cycles without judging less. What shortened the run, besides the machine:
-column_mc as a slice and then with its unselected wordlines merged (7,333 s against 21,104 s in the first cut),
-access and energy preloaded and then on two reads and two of each kind (956 s against 2,398 s), leakage_core
-preloaded and idle (220 s against 1,042 s), predictor_power folded into power, and predictor_gates cut to the reads
-and split into two halves that run side by side (267 and 291 s against 779 s). A larger time step was measured and
-not taken, since it moves the figures (doc/design_review.rst, R9).
+One run of image at tt on the extracted array was timed before the array's layout key landed: 1,481 s with five
+to seven other ngspice runs on the machine, against 1,152 to 1,236 s a run on schematics in the CI run of commit
+421a5ed. Against that run, the dummies and the wiring cost image 31%, access 30%, energy 34% and power 13% more
+time a run.
+
+The whole CI run of commit 373ae21 on a clean clone took 42 minutes (2,517 s, 02:49 to 03:31 UTC on 2026-12-25,
+8 cores, rc 0, SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array), within the 45 minutes allowed and
+over the specification's aim of 30. The CI run of commit 421a5ed on schematics took 39 minutes, that of commit
+6f64f6b 57 and the first cut's 81. The runs add up to about 18,300 s, so even packed perfectly they need 38
+minutes on 8 cores. A machine with 2 cores would not finish inside CI's two hours: 18,300 s over 2 cores is 2.5
+hours at this run's speeds. signoff starts the locked rows' runs first: the five image runs (25 to 27 minutes
+each) and the power run (31 minutes) start at once, the 400 column_mc samples fill the other cores and then the
+freed ones, and the project rows' runs come last, before the planted fault's five runs. Two single runs, image and
+power, exceed the 15-minute cap for one run (pending as run_time); their time goes into evaluating every
+transistor at each Newton iteration, and neither can lose cycles without judging less (doc/design_review.rst, R9).
 
 ## Layout of the project
 
 | Folder | What it holds |
 |---|---|
-| cells/ | one block a file, hand-written SPICE; core.sp and annpred.sp join them, each also without its array (annpred_periphery, annpred_open); array.sp is typed out by cells/array.py |
+| cells/ | one block a file, hand-written SPICE; core.sp and annpred.sp join them, each also without its array (annpred_periphery, annpred_open); array.sp is typed out by cells/array.py; wires.sp holds the estimated wire loads outside the drawn array |
+| layout/ | the array's drawing script (array.py, which writes build/layout/array.gds) and the project's own measure of the kit's rules LU.b and the wide-line spacing (kit_rules.py) |
 | rtl/ | the predictor generator, its synthesis script and the script that types its gates out as SPICE |
 | tb/ | benches (ngspice decks) and the RTL testbenches; a bench that sets or probes cell states holds the array at its top level beside the rest, so that an extracted array's inner nets can be named |
 | tb/stimulus/ | the benches' input sources, output loads and preloads, typed out from tests/cases by stimulus.py beside them |
-| tb/measure/ | the project's own measurements: the read checker (check_reads.py, with the case reader cases.py) and the SNM measure |
+| tb/measure/ | the project's own measurements: the read checker (check_reads.py, with the case reader cases.py) and the SNM measure; tb/column_loads.py reads the extracted array's line loads for the column slices, which tb/run_slice.py runs |
 | tests/ | tests of the project's own measurements and generators; tests/cases holds the case files that benches and tests read, tests/faults the planted faults |
 | signoff/ | the sign-off configurations, the copied limits and the open items |
-| doc/ | the design review table, the column slice's comparison, the crossings and notes on design failures |
+| doc/ | the design review table, the drawn array (layout.rst, with its two pictures), the column slice's comparison, the crossings and notes on design failures |
