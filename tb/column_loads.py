@@ -1,15 +1,5 @@
 #!/usr/bin/env python3
-"""In-array wire load of a column slice, read from the extracted array's capacitors.
-
-usage: column_loads.py NETLIST SLICE OUT
-
-NETLIST holds the extracted `.subckt array` (with others beside it, as signoff's $SIGNOFF_NETLIST does). For each
-node of the slice, the load is the sum of every capacitor on the array nets that the node stands for. Coupling
-counts as to ground: a capacitor between two nets adds to both. A merged node (the 15 unselected wordlines of
-column_mc) takes the sum over its nets, as its merged devices do. OUT gets one capacitor a node, to node 0, and
-the figures cap_NODE_ff are printed. A missing file, a missing subcircuit, a subcircuit with no capacitor, a
-garbled capacitor line and a net with no capacitor all stop it with an error.
-"""
+"""In-array wire load of a column slice, from the extracted array's capacitors: column_loads.py NETLIST SLICE OUT"""
 
 import re
 import sys

@@ -1,19 +1,5 @@
 #!/usr/bin/env python3
-"""Run a column slice's deck on the extracted array's wire load, as a signoff command bench.
-
-usage: run_slice.py BENCH
-
-signoff sets SIGNOFF_DIR, SIGNOFF_NETLIST (the bench's cells, the extracted array among them) and SIGNOFF_HEADER
-(models, corner, temperature, supply and the mismatch seed). In SIGNOFF_DIR this writes BENCH_loads.inc
-(tb/column_loads.py), BENCH.sp (tb/BENCH.sp on the header and the netlist) and BENCH.log (ngspice's output), and
-prints the loads and every measure of the deck as 'name = number'.
-
-The deck's includes: the kit's standard cells are dropped, since the netlist holds those the bench lists; a
-project file is dropped when the netlist defines every subcircuit in it (the bench's cells, as signoff built them)
-and included otherwise (bitcell.sp, replica.sp, wires.sp); BENCH_loads.inc is the one written here. It exits
-non-zero on a missing variable or file, a net with no capacitor, an ngspice error, no analysis, or a measure of the
-deck without a value.
-"""
+"""Run a column slice's deck on the extracted array's wire load, as a signoff command bench: run_slice.py BENCH"""
 
 import os
 import re
