@@ -206,7 +206,7 @@ xwwldet wwlr wwl_low VDD VSS control_lowtrip
 xwdpre wrb wwl_low wd_pre VDD VSS control_nand2
 XMwdbn wd_preb wd_pre VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMwdbp wd_preb wd_pre VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* 16 write drivers, about 90 fF; up before the wordline
+* 16 write drivers, about 90 fF, and 17 fF of wire along the array; up before the wordline
 XMwdn WD_EN wd_preb VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 XMwdp WD_EN wd_preb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 * driver release margin
@@ -215,7 +215,7 @@ xwdl2 wd_late_b wd_late VDD VSS control_inv
 
 * precharge: off from the rising edge of a read until RD_EN has ended and the output latches are closed
 xpchg CLK read RD_EN LAT_EN pchg VDD VSS control_aoi211
-* 33 precharge gates, about 30 fF
+* 33 precharge gates, about 30 fF, and 17 fF of wire along the array
 XMpcn PCHG_N pchg VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XMpcp PCHG_N pchg VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 * replica column precharge, as in a real column (cells/precharge.sp), so that its drain adds the same load
@@ -238,11 +238,11 @@ xsdb sd sdb VDD VSS control_inv
 * than the rest of the strobe path.
 xlat sd CLK lat_b VDD VSS control_nand2
 xlati lat_b lat VDD VSS control_inv
-* 16 output latches and the wire, about 20 fF
+* 16 output latches, about 20 fF, and 17 fF of wire along the array
 * Only the opening edges are timed, so the closing devices are small.
 XMlen LAT_EN lat_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XMlep LAT_EN lat_b VDD VDD sg13_lv_pmos w=0.9u l=0.13u
-* 16 output latches and the wire, about 30 fF
+* 16 output latches, about 30 fF, and 17 fF of wire along the array
 XMlbn LAT_ENB lat VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMlbp LAT_ENB lat VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 .ends control

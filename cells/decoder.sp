@@ -39,7 +39,8 @@ XMn2 Y B VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 * stage 1: fanout 4 from the row gate
 XMn1 n1 A VSS VSS sg13_lv_nmos w=0.25u l=0.13u
 XMp1 n1 A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-* stage 2: 17 cells and the wire, about 35 fF
+* stage 2: 17 cells and the wire; sized for 35 fF before the drawing, the extracted lines carry 27 fF (read)
+* and 32 fF (write) of wire beside the gates, and read access at ss is 5.98 ns of the 8 ns allowed
 XMn2 WL n1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u
 XMp2 WL n1 VDD VDD sg13_lv_pmos w=1.4u l=0.13u
 .ends decoder_driver
