@@ -7,7 +7,7 @@ PYTHON   ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD    := build
 
-.PHONY: all setup predictor layout pictures logic stimulus array kit_rules test signoff image crossings clean
+.PHONY: all setup predictor layout pictures logic flow stimulus array kit_rules test signoff image sweep crossings clean
 
 all: predictor layout
 
@@ -39,6 +39,8 @@ stimulus:
 	$(STIM) tests/cases/power.case $(STIM_DIR)/power.inc --pins macro --array xarray --card .ic --periphery xdut.xperiphery
 	$(STIM) tests/cases/access.case $(STIM_DIR)/access.inc --pins core --array xarray --card .ic --periphery xdut
 	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy.inc --pins core --array xarray --card .ic --periphery xdut
+	$(STIM) tests/cases/model_fixed.case $(STIM_DIR)/model_fixed.inc --pins core --array xarray --card .ic --periphery xdut
+	$(STIM) tests/cases/model_stream.case $(STIM_DIR)/model_stream.inc --pins core --array xarray --card .ic --periphery xdut
 	$(STIM) tests/cases/predictor_gates_n1.case $(STIM_DIR)/predictor_gates_n1.inc --pins predictor
 	$(STIM) tests/cases/predictor_gates_n0.case $(STIM_DIR)/predictor_gates_n0.inc --pins predictor
 	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_array0.inc --ic-only --array xarray0
@@ -68,11 +70,21 @@ pictures: layout/array.py
 kit_rules:
 	$(PYTHON_KLAYOUT) layout/kit_rules.py $(BUILD)/layout/array.gds array
 
-# predictor RTL bench in Icarus
+# predictor RTL benches in Icarus around the core's model: the self-checking bench, then the reset test, which holds
+# its list of the generator's registers to Yosys's
+LOGIC_SOURCES := model/annpred_model.sv rtl/predictor.sv
 logic:
 	mkdir -p $(BUILD)/logic
-	iverilog -g2012 -o $(BUILD)/logic/predictor_tb.vvp tb/predictor_tb.sv rtl/predictor.sv
+	TMPDIR=/tmp yosys -q -p 'read_slang -U SYNTHESIS rtl/predictor.sv --top predictor; hierarchy -top predictor; proc; flatten; write_json $(BUILD)/logic/predictor_registers.json'
+	$(PYTHON) tb/predictor_registers.py $(BUILD)/logic/predictor_registers.json $(BUILD)/logic/predictor_registers.txt
+	iverilog -g2012 -o $(BUILD)/logic/predictor_tb.vvp tb/predictor_tb.sv $(LOGIC_SOURCES)
 	vvp -n $(BUILD)/logic/predictor_tb.vvp
+	iverilog -g2012 -o $(BUILD)/logic/predictor_reset_tb.vvp tb/predictor_reset_tb.sv $(LOGIC_SOURCES)
+	vvp -n $(BUILD)/logic/predictor_reset_tb.vvp +registers=$(BUILD)/logic/predictor_registers.txt
+
+# the predictor through the kit's stock OpenROAD flow, judged at the slow and fast corners (rtl/flow/)
+flow:
+	bash rtl/flow/flow.sh
 
 # the layout measures need the klayout module
 test: predictor layout
@@ -86,6 +98,17 @@ image: predictor layout
 
 signoff: predictor layout
 	signoff run signoff/annpred.toml
+
+# The model's sweep, outside CI: its parameters from the block decks at tt and four supplies, then the model on
+# synthetic streams against the correct-prediction rate and N, typed out as doc/model_sweep.md.
+SWEEP_OUT  ?= $(BUILD)/sweep
+SWEEP_JOBS ?= 4
+sweep: predictor layout
+	rm -rf $(SWEEP_OUT)
+	signoff sim signoff/annpred.toml model_parameters --corner tt --at vdd=0.9,1.08,1.2,1.32 -j $(SWEEP_JOBS) \
+	  --out $(SWEEP_OUT)
+	$(PYTHON) model/sweep_table.py $(SWEEP_OUT) doc/model_sweep.md \
+	  --run "make sweep on commit $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # Each block's shortest bench at the crossings of the supply and temperature ranges; run once by hand, not in CI.
 # A point is CORNER:VDD:TEMP. snm runs 20 samples a point (its rows name 100) and column_mc two (signoff takes

@@ -25,6 +25,10 @@ SLICES = {
     # the whole far column and every wordline
     "column_full": {**column_lines(15), "RBLR": ["RBLR"],
                     **{f"RWL{row}": [f"RWL{row}"] for row in ROWS}, **{f"WWL{row}": [f"WWL{row}"] for row in ROWS}},
+    # the model's delays (tb/model/): row 15's read wordline; the replica bitline; the sense of column 15
+    "model_wordline": {"RWL15": ["RWL15"]},
+    "model_bitline": {"RWL15": ["RWL15"], "RBLR": ["RBLR"]},
+    "model_sense": {"RBL0_RISE": ["RBL0_15"], "RBL1_FALL": ["RBL1_15"]},
 }
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,

@@ -30,7 +30,8 @@ def subcircuits(path):
 
 
 def assemble(bench, deck_path, header, netlist, loads_path):
-    """The run deck: header, netlist, then the bench's deck with its includes sorted out."""
+    """The run deck: header, netlist, then the bench's deck with its includes sorted out. With no loads_path the
+    deck holds the whole extracted array and must include no slice load."""
     defined = subcircuits(netlist)
     loads_name = f"{bench}_loads.inc"
     lines = deck_path.read_text().split("\n")
@@ -46,17 +47,20 @@ def assemble(bench, deck_path, header, netlist, loads_path):
             if KIT_FILE.search(name):
                 continue
             if name == loads_name:
+                if loads_path is None:
+                    raise SliceError(f"{deck_path}: includes {loads_name}, but its bench has no slice load")
                 out.append(f'.include "{loads_path}"')
                 seen_loads = True
                 continue
             path = (deck_path.parent / name).resolve()
             if not path.is_file():
                 raise SliceError(f"{deck_path}: no file {name}")
-            if not subcircuits(path) <= defined:
+            inside = subcircuits(path)
+            if not inside or not inside <= defined:  # stimulus and loads, or cells the netlist lacks
                 out.append(f'.include "{path}"')
             continue
         out.append(line)
-    if not seen_loads:
+    if not seen_loads and loads_path is not None:
         raise SliceError(f"{deck_path}: no .include {loads_name}, so the extracted load would not reach the deck")
     return "\n".join(out) + "\n"
 
@@ -88,13 +92,29 @@ def judge(deck, log):
     return values
 
 
-def run(bench, decks=TB, slices=column_loads.SLICES):
-    """Loads, deck, ngspice and its measures, for the deck decks/BENCH.sp and the slice nodes slices[BENCH]."""
+def deck_file(bench, decks):
+    """A slice's deck in the folder decks: NAME.sp for a slice FOLDER_NAME whose folder is FOLDER, else BENCH.sp."""
+    folder = Path(decks)
+    prefix = folder.name + "_"
+    if bench.startswith(prefix) and len(bench) > len(prefix):
+        return folder / f"{bench[len(prefix):]}.sp"
+    return folder / f"{bench}.sp"
+
+
+def deck_folder(bench):
+    """Where a slice's deck lies: tb/FOLDER for a slice FOLDER_NAME when that folder exists, else tb/."""
+    folder = TB / bench.split("_")[0]
+    return folder if "_" in bench and folder.is_dir() else TB
+
+
+def run(bench, decks=None, slices=column_loads.SLICES):
+    """Loads, deck, ngspice and its measures, for the slice nodes slices[BENCH] and the deck that deck_file finds
+    in decks (by default deck_folder's)."""
     try:
         folder, netlist, header = (Path(os.environ[f"SIGNOFF_{key}"]) for key in ("DIR", "NETLIST", "HEADER"))
     except KeyError as error:
         raise SliceError(f"{error.args[0]} is not set (signoff sets it for a command bench)") from None
-    deck_path = Path(decks) / f"{bench}.sp"
+    deck_path = deck_file(bench, deck_folder(bench) if decks is None else decks)
     if bench not in slices:
         raise SliceError(f"no slice {bench!r} in tb/column_loads.py")
     for path in (deck_path, netlist, header):

@@ -8,7 +8,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIPHERIES = ("annpred_periphery", "annpred_open")
 # benches that set or probe cell states, and so hold their arrays at the top level
-DECKS = ("access", "energy", "power", "leakage_core", "image")
+DECKS = ("access", "energy", "power", "leakage_core", "image", "model/fixed", "model/stream")
 NODE = re.compile(r"\bv\(([^),]+)\)", re.IGNORECASE)
 
 

@@ -89,6 +89,33 @@ def test_rc_run(bench):
     assert "cwire_a A 0 1000.0000f" in (run / "rc_loads.inc").read_text()
 
 
+def test_rc_run_in_a_folder(bench):
+    """A slice FOLDER_NAME has its deck at FOLDER/NAME.sp, and its includes reach two folders up."""
+    decks, run = bench
+    folder = decks / "sub"
+    folder.mkdir()
+    cells = decks.parent / "cells"
+    cells.mkdir()
+    (cells / "own.sp").write_text(OWN)
+    (folder / "rc.sp").write_text(DECK.replace(".include shared.sp", ".include ../shared.sp")
+                                  .replace(".include own.sp", ".include ../../cells/own.sp")
+                                  .replace("rc_loads.inc", "sub_rc_loads.inc"))
+    lines = run_slice.run("sub_rc", folder, {"sub_rc": SLICES["rc"]})
+    values = dict(line.split(" = ") for line in lines)
+    assert float(values["delay_ns"]) == pytest.approx(0.693, abs=0.01)
+    assert f'.include "{(cells / "own.sp").resolve()}"' in (run / "sub_rc.sp").read_text()
+
+
+def test_deck_file_and_folder():
+    tb = run_slice.TB
+    assert run_slice.deck_file("model_wordline", tb / "model") == tb / "model" / "wordline.sp"
+    assert run_slice.deck_file("column_mc", tb) == tb / "column_mc.sp"
+    assert run_slice.deck_file("model_", tb / "model") == tb / "model" / "model_.sp"
+    assert run_slice.deck_folder("model_sense") == tb / "model"
+    assert run_slice.deck_folder("column_mc") == tb
+    assert run_slice.deck_folder("nokit") == tb
+
+
 def test_rc_run_on_a_schematic(bench):
     decks, run = bench
     (run / "cells.spice").write_text(NETLIST.replace("Cw0 A VSS 1p", "xcell A VSS cell"))

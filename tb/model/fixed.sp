@@ -1,0 +1,92 @@
+* model_fixed: the model's fixed part of a read, from the core reading words that are all correctly predicted
+* The core alone, every input through sg13g2_buf_2 from a bench supply, PRED held at 0x5A by the bench. Rows 0 and 1
+* hold the pred word 0x5A5A and DOUT starts at it (.ic, tests/cases/model_fixed.case), so read 1 moves no read
+* bitline and no DOUT bit: what they take is the clock, the input latches and address, the control and its
+* replicas, the decoder and one read wordline, and the precharge and strobe of every column.
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.include ../../cells/core.sp
+
+.param tclk='vdd < 1.08 ? 20n : 10n'
+.param thold=0.5n
+.param tedge=50p
+
+* supplies
+vcore vdd 0 {vdd}
+vcell vddc 0 {vdd}
+vbench vbench 0 {vdd}
+
+* inputs
+.include ../stimulus/model_fixed.inc
+vstim_clk stim_clk 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
+xbuf_clk CLK stim_clk vbench 0 sg13g2_buf_2
+vstim_p_high stim_p_high 0 {vdd}
+vstim_p_low stim_p_low 0 0
+xbuf_p0 P0 stim_p_low vbench 0 sg13g2_buf_2
+xbuf_p1 P1 stim_p_high vbench 0 sg13g2_buf_2
+xbuf_p2 P2 stim_p_low vbench 0 sg13g2_buf_2
+xbuf_p3 P3 stim_p_high vbench 0 sg13g2_buf_2
+xbuf_p4 P4 stim_p_high vbench 0 sg13g2_buf_2
+xbuf_p5 P5 stim_p_low vbench 0 sg13g2_buf_2
+xbuf_p6 P6 stim_p_high vbench 0 sg13g2_buf_2
+xbuf_p7 P7 stim_p_low vbench 0 sg13g2_buf_2
+
+* the core as its periphery and its array, the array at the top level, where the cells' states are set
+xdut CLK RE WE A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ P0 P1 P2 P3 P4 P5 P6 P7
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ vdd 0
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ RBL0_0 RBL0_1 RBL0_2 RBL0_3 RBL0_4 RBL0_5 RBL0_6 RBL0_7 RBL0_8 RBL0_9 RBL0_10 RBL0_11 RBL0_12 RBL0_13 RBL0_14 RBL0_15
++ RBL1_0 RBL1_1 RBL1_2 RBL1_3 RBL1_4 RBL1_5 RBL1_6 RBL1_7 RBL1_8 RBL1_9 RBL1_10 RBL1_11 RBL1_12 RBL1_13 RBL1_14 RBL1_15
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14 PL15
++ PLB0 PLB1 PLB2 PLB3 PLB4 PLB5 PLB6 PLB7 PLB8 PLB9 PLB10 PLB11 PLB12 PLB13 PLB14 PLB15
++ RBLR annpred_periphery
+xarray
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ RBL0_0 RBL0_1 RBL0_2 RBL0_3 RBL0_4 RBL0_5 RBL0_6 RBL0_7 RBL0_8 RBL0_9 RBL0_10 RBL0_11 RBL0_12 RBL0_13 RBL0_14 RBL0_15
++ RBL1_0 RBL1_1 RBL1_2 RBL1_3 RBL1_4 RBL1_5 RBL1_6 RBL1_7 RBL1_8 RBL1_9 RBL1_10 RBL1_11 RBL1_12 RBL1_13 RBL1_14 RBL1_15
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14 PL15
++ PLB0 PLB1 PLB2 PLB3 PLB4 PLB5 PLB6 PLB7 PLB8 PLB9 PLB10 PLB11 PLB12 PLB13 PLB14 PLB15
++ RBLR vddc 0 array
+
+* output loads
+.include ../stimulus/core_loads.inc
+
+* The run ends just past the idle cycle's rising edge, which closes read 1.
+.tran 0.1n {(cycles-0.4)*tclk}
+
+* charge of the core's supplies over read 1 and the precharge after it
+.meas tran q_core integ i(vcore) from={1.5*tclk} to={2.5*tclk}
+.meas tran q_cell integ i(vcell) from={1.5*tclk} to={2.5*tclk}
+.meas tran e_fixed_pj param='-(q_core + q_cell) * vdd * 1e12'
+
+* every read gives the pred word, and DOUT holds it throughout
+.meas tran dout0_high max v(dout0) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout1_low min v(dout1) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout2_high max v(dout2) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout3_low min v(dout3) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout4_low min v(dout4) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout5_high max v(dout5) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout6_low min v(dout6) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout7_high max v(dout7) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout8_high max v(dout8) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout9_low min v(dout9) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout10_high max v(dout10) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout11_low min v(dout11) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout12_low min v(dout12) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout13_high max v(dout13) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout14_low min v(dout14) from={0.5*tclk} to={2.5*tclk}
+.meas tran dout15_high max v(dout15) from={0.5*tclk} to={2.5*tclk}
+.meas tran fixed_errors param='(dout0_high > vdd/2 ? 1 : 0) + (dout1_low < vdd/2 ? 1 : 0) + (dout2_high > vdd/2 ? 1 : 0) + (dout3_low < vdd/2 ? 1 : 0)
++ + (dout4_low < vdd/2 ? 1 : 0) + (dout5_high > vdd/2 ? 1 : 0) + (dout6_low < vdd/2 ? 1 : 0) + (dout7_high > vdd/2 ? 1 : 0)
++ + (dout8_high > vdd/2 ? 1 : 0) + (dout9_low < vdd/2 ? 1 : 0) + (dout10_high > vdd/2 ? 1 : 0) + (dout11_low < vdd/2 ? 1 : 0)
++ + (dout12_low < vdd/2 ? 1 : 0) + (dout13_high > vdd/2 ? 1 : 0) + (dout14_low < vdd/2 ? 1 : 0) + (dout15_high > vdd/2 ? 1 : 0)'
+.end
