@@ -119,9 +119,11 @@ Second review
    * - 2
      - A replica column outside the drawn array keeps its estimated load while the real bitlines grow.
      - serious
-     - The replica column is the 17th column of the array block itself, at the far end of the wordlines, so it
-       will be drawn and extracted with the array.
-     - Not built yet: the array is not drawn (pending).
+     - The replica column is the 17th column of the array block itself, at the far end of the wordlines, drawn and
+       extracted with the array.
+     - The drawn array (doc/layout.rst) carries the replica as its 17th column with its own RBLR pin. CI run:
+       RBLR 20.42 fF against 19.88 fF on a read bitline in the extraction, after the fix in
+       doc/failures/layout-replica-bitline-load.rst, and the least miss margin at ss 200.1 mV.
    * - 3
      - A wrong or dead predictor passes every transistor-level row, since DOUT = pred XOR miss holds for any PRED.
      - serious
@@ -133,9 +135,13 @@ Second review
    * - 4
      - The adder does not have a whole cycle; a flow constrained with DOUT at the clock edge reports false slack.
      - serious
-     - The adder has the period minus the access time; the flow must give DOUT an input delay equal to the worst
-       measured clock-to-DOUT time at each corner.
-     - Not built yet: the flow is pending.
+     - The adder has the period minus the access time; the flow gives DOUT an input delay equal to the worst
+       measured clock-to-DOUT time, and the earliest for hold (rtl/flow/constraint.sdc).
+     - DOUT's input delay is 6.04 ns for setup, the latest clock-to-DOUT crossing at ss and 0.9 V (image bench,
+       CI run; the access bench gave 5.98 ns), and 1.40 ns for hold, the earliest at ff and 1.32 V (image bench,
+       CI run). The stock flow's run (``make -s flow``, commit da0d08d) routed with no violation; the worst setup
+       slack is 0.975 ns and the worst hold slack 0.110 ns over the slow and fast libraries, each alone with a 5%
+       derate (flow_routing, flow_setup and flow_hold met). The worst setup path starts at RE, not at DOUT.
    * - 5
      - Power is judged only at N = 4; at N = 0 the PRED and NSEL registers are clocked every read.
      - serious
@@ -204,8 +210,18 @@ them. "CI run" below is the CI run named in the README's results.
    * - R13
      - A model without a DOUT term would miss the core by over 20% on a stream of distinct words.
      - serious
-     - The model gets a DOUT term from its own output-stage deck.
-     - Not built yet (pending model).
+     - The model (model/annpred_model.sv) has a DOUT term from its own output-stage deck (tb/model/dout.sp), and
+       every parameter comes from a block deck of its own, never from the run it is compared with: the fixed part
+       from the core reading correctly predicted words (tb/model/fixed.sp), a column's miss and a pred-line flip
+       from the column slice (tb/model/column.sp), the three delays from tb/model/wordline.sp, bitline.sp and
+       sense.sp. The comparison runs the core on a stream of distinct words with 50% correct prediction.
+     - The model bench prints each parameter, the core's energy and the model's on that stream, and their error.
+       Run ``signoff sim signoff/annpred.toml model --corner tt`` on commit da0d08d (extracted array, periphery
+       as schematic): fixed part 0.340 pJ, 54.8 fJ a mispredicted column, 14.6 fJ a DOUT transition, 54.8 fJ a
+       pred-line flip; over 8 reads with 64 mispredicted columns, 64 DOUT transitions and 8 flips the core took
+       7.520 pJ and the model gives 7.600 pJ, 1.06% over (model_energy met, at most 15%). The model's access time
+       at 0.9 V is held to 8 ns at every corner by the project row model_access (R19): 6.00 ns at ss on the same
+       commit, and the planted fault decoder_driver_weak moves it to 8.83 ns.
    * - R14
      - Dummy cells drawn as working cells break LVS or draw current from a balanced latch.
      - minor
@@ -235,3 +251,56 @@ them. "CI run" below is the CI run named in the README's results.
      - minor
      - The figure is the generator's share inside the macro; the power bench prints it beside the core's.
      - power prints core_uw and predictor_uw. CI run at tt, extracted array: 273.9 uW, of which the core 94.5 uW and the generator 179.4 uW.
+
+Review of the work plan after the first landing (R18 to R22)
+------------------------------------------------------------
+
+A reviewer read the specification, the plan, the landed project and the work that followed, and signoff's
+scheduling; nothing was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test and latest result
+   * - R18
+     - Power at both N in one bench breaks CI's time, and a power row late in the order starts its long run late.
+     - serious
+     - The locked rows stand longest run first; power at N = 0 is to be a short bench of its own beside the
+       locked power row at N = 4; no single run may exceed 15 minutes.
+     - The README's bench table and the CI run's minutes. Power at N = 0 is not built yet (pending power_n0);
+       image and power still exceed the 15-minute cap for one run (pending run_time).
+   * - R19
+     - A model bench that reruns the core's 50% stream at five corners costs about 5,400 s of CPU.
+     - serious
+     - The model's comparison with the core runs at tt alone (bench model); its access time comes from a short
+       bench of its own, model_access, the three delay decks and the model, which the project row model_access
+       and the planted fault decoder_driver_weak aim at.
+     - ``signoff sim`` on commit da0d08d: model 622 s of CPU at tt, model_access 20 s a corner at ss.
+   * - R20
+     - Circuit faults aimed at the array stop being simulated once it is extracted, and a rewrite of the generator
+       breaks a logic fault's patch.
+     - serious
+     - Circuit faults aim at blocks that stay schematic: wdriver_bl_data_phase (write driver, write_release) and
+       decoder_driver_weak (the decoder's wordline driver, model_access). Work that rewrites a patched file
+       remakes its patch.
+     - The faults check of each CI run.
+   * - R21
+     - The flow checked setup only at the slow corner and hold only at the fast one, while the clock tree's
+       latency is largest with the slow library.
+     - serious
+     - rtl/flow/judge.tcl checks setup and hold at both corners, each library alone with a 5% derate, and the
+       worst of each is the row's figure.
+     - ``make -s flow`` prints each check's slack at each corner. Commit da0d08d: setup 0.975 ns (slow) and
+       0.996 ns (fast), hold 0.229 ns (slow) and 0.110 ns (fast).
+   * - R22
+     - A power stream at N = 0 built against the previous read runs at an unknown correct-prediction rate: at
+       N = 0 read k + 2 is predicted from read k.
+     - serious
+     - The N = 0 stream is to be built from the project's reference model of the generator, and each power bench
+       is to print its share of correctly predicted bits, held by a row.
+     - Not built yet (pending power_n0).

@@ -93,7 +93,7 @@ def main(argv=None):
             "bits differs from the predictor word in use, at random positions and a fixed seed. Real pixel "
             "statistics are not swept. The parameters come from the model's block decks at tt and each supply "
             f"({args.run or 'the run is not named'}).", ""]
-    args.out.write_text("\n".join(head) + body + "\n")
+    args.out.write_text("\n".join(head) + "\n" + body + "\n")
     print(f"sweep_table: {args.out}")
     return 0
 

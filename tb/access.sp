@@ -62,6 +62,10 @@ xarray
 * output loads
 .include stimulus/core_loads.inc
 
+* The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
+* and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
+.option noopiter
+
 * The output latches start holding the pred word, as the read before would leave them, and the data latches (open
 * only in a write) DL = 0: .ic lines in the stimulus include, from the case's dout and data_latch.
 * The run ends just past the idle cycle's rising edge, which closes the second read's window.

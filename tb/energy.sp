@@ -65,6 +65,10 @@ xarray
 * The output latches start at DOUT = 0 and the data latches (open only in a write) at DL = 0: .ic lines in the
 * stimulus include, from the case's dout and data_latch.
 
+* The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
+* and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
+.option noopiter
+
 * The run ends just past the last cycle's rising edge, before which check_reads samples the last read's DOUT.
 .tran 0.1n {(cycles-0.4)*tclk}
 

@@ -85,6 +85,10 @@ xbuf_pred7 PRED7 rtl_pred7 vdd 0 sg13g2_buf_2
 * resolved only in the first write cycle, after the pred lines had moved, which counted as a glitch. In silicon
 * the latch resolves at power-up; DOUT is undefined until the first read.
 
+* The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
+* and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
+.option noopiter
+
 * The run ends just past the last cycle's rising edge, before which check_reads takes the last PRED.
 .tran 0.1n {(cycles-0.4)*tclk}
 

@@ -81,6 +81,9 @@ xarray1
 .save i(vcore0) i(vcorecell0) i(vcore1) i(vcorecell1)
 + v(xarray0.xcell_0_0.q) v(xarray0.xcell_15_15.q) v(xarray0.xcell_7_7.q)
 + v(xarray1.xcell_0_0.q) v(xarray1.xcell_15_15.q) v(xarray1.xcell_7_7.q)
+* The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
+* and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
+.option noopiter
 .tran 0.1n 15n
 
 * currents over two windows: 5 to 10 ns, and 10 to 15 ns (the figure)

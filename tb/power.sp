@@ -63,6 +63,9 @@ xarray
 * output latches at DOUT = 0 and the data latches (open only in a write) at DL = 0, by .ic lines in the stimulus
 * include from the case's dout and data_latch (doc/failures/bench-output-latch-operating-point.rst).
 
+* The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
+* and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
+.option noopiter
 .tran 0.1n {(cycles+0.3)*tclk}
 
 * energy of each rail over cycles 3 to 18

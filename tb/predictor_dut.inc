@@ -27,6 +27,10 @@ xpb14 PRED6 open_pl14 open_plb14 vbench 0 predbuf
 xpb15 PRED7 open_pl15 open_plb15 vbench 0 predbuf
 .include stimulus/predictor_loads.inc
 
+* The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
+* and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
+.option noopiter
+
 * The run ends just past the last cycle's rising edge, before which check_reads takes the last PRED.
 .tran 0.1n {(cycles-0.4)*tclk}
 

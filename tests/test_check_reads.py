@@ -53,7 +53,7 @@ def macro_waves(case, strobe=0.3, late_pred=False, glitch=None, wrong=None, rwl=
     for index, cycle in enumerate(case.cycles):
         if cycle.op == "read":
             word = expected.reads[index] ^ (wrong if wrong and wrong[0] == index else (0, 0))[1]
-            when = (index + 0.5 + strobe) * PERIOD
+            when = (index + 0.5 + (strobe.get(index, 0.3) if isinstance(strobe, dict) else strobe)) * PERIOD
             for bit in range(16):
                 if (word ^ state) >> bit & 1:
                     dout[bit].append(when)
@@ -78,7 +78,8 @@ def macro_waves(case, strobe=0.3, late_pred=False, glitch=None, wrong=None, rwl=
             edges = []
             for index, cycle in enumerate(case.cycles):
                 if cycle.op == "read" and cycle.row == row:
-                    edges += [(index + 0.55) * PERIOD, (index + 0.5 + strobe + 0.05) * PERIOD]
+                    late = strobe.get(index, 0.3) if isinstance(strobe, dict) else strobe
+                    edges += [(index + 0.55) * PERIOD, (index + 0.5 + late + 0.05) * PERIOD]
             waves[f"rwl{row}"] = square(times, edges)
         for line in range(16):
             waves[f"pl{line}"] = [value for value in waves[f"pred{line % 8}"]]
@@ -127,6 +128,24 @@ def test_clean_run(tmp_path):
     # the wordline of the last read falls at 0.35 cycles after its edge, the pred line moves at 0.1 cycles
     # after the next falling edge: 0.5 + 0.1 - 0.35 = 0.25 cycles = 2.5 ns
     assert figures["pred_margin_ns"] == pytest.approx(2.5, abs=0.06)
+
+
+def test_dout_times_from_the_clock_pin(tmp_path):
+    # DOUT moves 0.3 cycles after each read's rising edge, and crosses half supply halfway up its 50 ps ramp
+    code, figures = run(SMALL, macro_waves(cases.parse(SMALL)), tmp_path)
+    assert code == 0
+    assert figures["dout_first_ns"] == pytest.approx(3.025, abs=0.03)
+    assert figures["dout_last_ns"] == pytest.approx(3.025, abs=0.03)
+
+
+@pytest.mark.parametrize("early, late", [(3, 4), (4, 3)])
+def test_dout_times_take_the_earliest_and_the_latest_read(tmp_path, early, late):
+    # reads in cycles 3 and 4; one at 0.2 cycles, the other at 0.45 cycles, in both orders
+    strobe = {early: 0.2, late: 0.45}
+    code, figures = run(SMALL, macro_waves(cases.parse(SMALL), strobe=strobe), tmp_path)
+    assert code == 0
+    assert figures["dout_first_ns"] == pytest.approx(2.025, abs=0.03)
+    assert figures["dout_last_ns"] == pytest.approx(4.525, abs=0.03)
 
 
 def test_wrong_bit(tmp_path):
@@ -221,7 +240,9 @@ def test_held_pred_judges_reads_without_pred_columns(tmp_path):
             del waves[f"pred{bit}"]
         return waves
     code, figures = run(SMALL, core_waves(), tmp_path, "--held-pred")
-    assert code == 0 and figures == {"read_errors": 0, "glitch_reads": 0, "errors": 0}
+    assert code == 0 and figures == {"read_errors": 0, "glitch_reads": 0, "errors": 0,
+                                     "dout_first_ns": pytest.approx(3.0, abs=0.03),
+                                     "dout_last_ns": pytest.approx(3.0, abs=0.03)}
     code, figures = run(SMALL, core_waves(wrong=(3, 1 << 15)), tmp_path, "--held-pred")
     assert code == 0 and figures["read_errors"] == 1 and figures["errors"] == 1
     code, figures = run(SMALL, core_waves(glitch=(4, 0)), tmp_path, "--held-pred")

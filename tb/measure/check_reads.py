@@ -5,7 +5,9 @@ usage: check_reads.py CASE WAVES --vdd VOLTS [--held-pred]
 
 WAVES is ngspice's wrdata output with one time column and a header of names (set wr_singlescale, wr_vecnames).
 It must hold clk, dout0..15 and pred0..7; rwl0..15 and pl0..15 too for the pred line margin.
-Prints read_errors, glitch_reads, pred_errors, errors (their sum), and pred_margin_ns where pred lines moved.
+Prints read_errors, glitch_reads, pred_errors, errors (their sum), pred_margin_ns where pred lines moved, and
+dout_first_ns and dout_last_ns, the earliest and latest time from the clock pin's rising edge to a DOUT bit
+crossing half supply in a read's cycle, where a DOUT bit moved.
 With --held-pred the bench holds the core's PRED pins itself, so no predictor acts: the waveforms need no pred
 columns, and read_errors, glitch_reads and errors (their sum) are printed, without pred_errors.
 """
@@ -98,9 +100,12 @@ def judge(case, waves, vdd, held_pred=False):
 
     read_errors = glitch_reads = pred_errors = 0
     dout_edges = [crossings(time, column(waves, f"dout{bit}"), level) for bit in range(16)]
+    dout_delays = []
     for index, cycle in enumerate(case.cycles):
         start, end = edges[index], ends[index]
         moves = [sum(start <= when < end for when in bit) for bit in dout_edges]
+        if cycle.op == "read":
+            dout_delays += [when - start for bit in dout_edges for when in bit if start <= when < end]
         allowed = 1 if cycle.op == "read" else 0
         if max(moves) > allowed:
             glitch_reads += 1
@@ -113,6 +118,10 @@ def judge(case, waves, vdd, held_pred=False):
     if not held_pred:
         figures["pred_errors"] = pred_errors
     figures["errors"] = sum(figures.values())
+    if dout_delays:
+        # clock pin to a DOUT bit crossing half supply in a read's cycle: the earliest and the latest of the run
+        figures["dout_first_ns"] = min(dout_delays) * 1e9
+        figures["dout_last_ns"] = max(dout_delays) * 1e9
     if "rwl0" in waves and "pl0" in waves:
         margin = pred_margin(waves, time, level)
         if margin is not None:

@@ -60,6 +60,10 @@ xarray
 * output loads
 .include ../stimulus/core_loads.inc
 
+* The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
+* and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
+.option noopiter
+
 * The run ends just past the idle cycle's rising edge, which closes read 1.
 .tran 0.1n {(cycles-0.4)*tclk}
 

@@ -148,7 +148,8 @@ extraction.
 
 The project needs these tools on the PATH: ngspice 45 with d_cosim and Icarus Verilog's libvvp, Icarus Verilog,
 Yosys with read_slang, KLayout with its Python module (the Python in `PYTHON_EXE`, default /opt/eda/bin/python3,
-draws and measures the layout), Magic and netgen (which signoff uses for LVS and extraction), Python 3 with
+draws and measures the layout), Magic and netgen (which signoff uses for LVS and extraction), OpenROAD with the
+OpenROAD flow scripts and their ihp-sg13g2 platform under `FLOW_HOME` (default /opt/orfs/flow), Python 3 with
 pytest, and `signoff`, the project's sign-off command. The IHP SG13G2 kit is
 expected under `PDK_ROOT` (default /opt/pdk). `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending.
@@ -158,13 +159,18 @@ The main job, the image bench at the typical corner:
     make setup image
 
 The tests (the read checker, the SNM measure, the stimulus and array generators, the benches' wiring of the array,
-the kit-rule measure, the column slices' load reader and runner, and the predictor's RTL bench); they also draw
-the array's GDS:
+the kit-rule measure, the column slices' load reader and runner, the model, its benches' error and replay and the
+sweep's reader, the model's delay decks' measures, the flow's report reader, and the predictor's Icarus benches
+around the model); they also draw the array's GDS:
 
     make setup test
 
 `bash .ci/run` does what CI does: it builds everything from source, runs the tests, prints signoff/pending and
 runs `signoff run` on each configuration in signoff/, the drawn array's (signoff/annpred_array.toml) first.
+`make logic` runs the predictor's two Icarus benches (its self-checking bench around the model, and the reset
+test). `make flow` takes the predictor through the kit's stock OpenROAD flow and judges its slack at the slow and
+fast corners (rtl/flow/). `make sweep` runs the model's parameter decks at four supplies and the model on synthetic
+streams, outside CI, and types out doc/model_sweep.md (doc/model.rst describes the model and its benches).
 `make layout` draws the array into build/layout/array.gds and `make pictures` renders doc/layout_array.png and
 doc/layout_bitcell.png from it; `make kit_rules` measures LU.b and the wide-line spacing on it. `make crossings` runs each block's shortest bench once at the crossings of the supply and temperature ranges
 (outside CI; doc/crossings.rst).
@@ -219,8 +225,9 @@ transistor at each Newton iteration, and neither can lose cycles without judging
 |---|---|
 | cells/ | one block a file, hand-written SPICE; core.sp and annpred.sp join them, each also without its array (annpred_periphery, annpred_open); array.sp is typed out by cells/array.py; wires.sp holds the estimated wire loads outside the drawn array |
 | layout/ | the array's drawing script (array.py, which writes build/layout/array.gds) and the project's own measure of the kit's rules LU.b and the wide-line spacing (kit_rules.py) |
-| rtl/ | the predictor generator, its synthesis script and the script that types its gates out as SPICE |
-| tb/ | benches (ngspice decks) and the RTL testbenches; a bench that sets or probes cell states holds the array at its top level beside the rest, so that an extracted array's inner nets can be named |
+| rtl/ | the predictor generator, its synthesis script and the script that types its gates out as SPICE; rtl/flow/ the stock OpenROAD flow's settings, constraints, timing judge and report reader |
+| model/ | the real-number model of the core (annpred_model.sv), its replay bench for the model's comparison, and the sweep (sweep_tb.sv, sweep.py, sweep_table.py) |
+| tb/ | benches (ngspice decks) and the RTL testbenches; tb/model/ the model's block decks and its core decks, run by tb/run_model.py; a bench that sets or probes cell states holds the array at its top level beside the rest, so that an extracted array's inner nets can be named |
 | tb/stimulus/ | the benches' input sources, output loads and preloads, typed out from tests/cases by stimulus.py beside them |
 | tb/measure/ | the project's own measurements: the read checker (check_reads.py, with the case reader cases.py) and the SNM measure; tb/column_loads.py reads the extracted array's line loads for the column slices, which tb/run_slice.py runs |
 | tests/ | tests of the project's own measurements and generators; tests/cases holds the case files that benches and tests read, tests/faults the planted faults |
