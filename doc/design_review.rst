@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again when a second set of cases came in. Each row gives
 the failing case in short, its severity, what the design does about it, and the test or run that covers it with
-its latest result. "CI run" is the CI run of commit 373ae21 (see the README's results). The array is drawn and
+its latest result. "CI run" is the CI run of commit afdafb3 (see the README's results); the CI run of commit 373ae21
+gave the same figures for every row that it had. The array is drawn and
 extracted there: every bench that holds the array simulates its extraction with the periphery as schematic, and
 the column slices take the extracted line loads.
 
@@ -139,7 +140,8 @@ Second review
        measured clock-to-DOUT time, and the earliest for hold (rtl/flow/constraint.sdc).
      - DOUT's input delay is 6.04 ns for setup, the latest clock-to-DOUT crossing at ss and 0.9 V (image bench,
        CI run; the access bench gave 5.98 ns), and 1.40 ns for hold, the earliest at ff and 1.32 V (image bench,
-       CI run). The stock flow's run (``make -s flow``, commit da0d08d) routed with no violation; the worst setup
+       CI run; the image bench prints both as dout_last_ns and dout_first_ns). The stock flow's run in the CI
+       run routed with no violation; the worst setup
        slack is 0.975 ns and the worst hold slack 0.110 ns over the slow and fast libraries, each alone with a 5%
        derate (flow_routing, flow_setup and flow_hold met). The worst setup path starts at RE, not at DOUT.
    * - 5
@@ -216,12 +218,12 @@ them. "CI run" below is the CI run named in the README's results.
        from the column slice (tb/model/column.sp), the three delays from tb/model/wordline.sp, bitline.sp and
        sense.sp. The comparison runs the core on a stream of distinct words with 50% correct prediction.
      - The model bench prints each parameter, the core's energy and the model's on that stream, and their error.
-       Run ``signoff sim signoff/annpred.toml model --corner tt`` on commit da0d08d (extracted array, periphery
-       as schematic): fixed part 0.340 pJ, 54.8 fJ a mispredicted column, 14.6 fJ a DOUT transition, 54.8 fJ a
+       CI run (extracted array, periphery as schematic): fixed part 0.340 pJ, 54.8 fJ a mispredicted column, 14.6 fJ a DOUT transition, 54.8 fJ a
        pred-line flip; over 8 reads with 64 mispredicted columns, 64 DOUT transitions and 8 flips the core took
        7.520 pJ and the model gives 7.600 pJ, 1.06% over (model_energy met, at most 15%). The model's access time
-       at 0.9 V is held to 8 ns at every corner by the project row model_access (R19): 6.00 ns at ss on the same
-       commit, and the planted fault decoder_driver_weak moves it to 8.83 ns.
+       at 0.9 V is held to 8 ns at every corner by the project row model_access (R19): 2.89 to 6.00 ns (ss) in
+       the CI run, and the planted fault decoder_driver_weak moves it to 8.83 ns at ss (caught in the CI run's
+       faults check).
    * - R14
      - Dummy cells drawn as working cells break LVS or draw current from a balanced latch.
      - minor
@@ -272,15 +274,15 @@ scheduling; nothing was simulated in that review.
      - serious
      - The locked rows stand longest run first; power at N = 0 is to be a short bench of its own beside the
        locked power row at N = 4; no single run may exceed 15 minutes.
-     - The README's bench table and the CI run's minutes. Power at N = 0 is not built yet (pending power_n0);
-       image and power still exceed the 15-minute cap for one run (pending run_time).
+     - The README's bench table and the CI run's minutes (44.9 minutes on 8 cores). Power at N = 0 is not built
+       yet (pending power_n0); image and power still exceed the 15-minute cap for one run (pending run_time).
    * - R19
      - A model bench that reruns the core's 50% stream at five corners costs about 5,400 s of CPU.
      - serious
      - The model's comparison with the core runs at tt alone (bench model); its access time comes from a short
        bench of its own, model_access, the three delay decks and the model, which the project row model_access
        and the planted fault decoder_driver_weak aim at.
-     - ``signoff sim`` on commit da0d08d: model 622 s of CPU at tt, model_access 20 s a corner at ss.
+     - CI run: model 699 s at tt, model_access 14 to 15 s a corner.
    * - R20
      - Circuit faults aimed at the array stop being simulated once it is extracted, and a rewrite of the generator
        breaks a logic fault's patch.
@@ -295,8 +297,8 @@ scheduling; nothing was simulated in that review.
      - serious
      - rtl/flow/judge.tcl checks setup and hold at both corners, each library alone with a 5% derate, and the
        worst of each is the row's figure.
-     - ``make -s flow`` prints each check's slack at each corner. Commit da0d08d: setup 0.975 ns (slow) and
-       0.996 ns (fast), hold 0.229 ns (slow) and 0.110 ns (fast).
+     - ``make -s flow`` prints each check's slack at each corner. CI run: setup 0.975 ns (slow) and 0.996 ns
+       (fast), hold 0.229 ns (slow) and 0.110 ns (fast).
    * - R22
      - A power stream at N = 0 built against the previous read runs at an unknown correct-prediction rate: at
        N = 0 read k + 2 is predicted from read k.

@@ -63,8 +63,8 @@ to 8 about half of DOUT's bits toggle each read (64 transitions in all). The mod
 error; tb/measure/check_reads.py judges every read's 16 DOUT bits of the core's run. The locked row model_energy
 holds the error within 15% at tt, its one point.
 
-Run ``signoff sim signoff/annpred.toml model --corner tt`` on commit da0d08d (extracted array, periphery as
-schematic, 1.2 V, 622 s of CPU):
+The CI run of commit afdafb3 (extracted array, periphery as schematic, 1.2 V, 699 s a run under CI's load; the same
+figures came from ``signoff sim signoff/annpred.toml model --corner tt`` on commit da0d08d):
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +93,39 @@ The model's access time
 
 The bench model_access (``python3 tb/run_model.py access``) runs only the three delay decks and the model, at
 every corner at 0.9 V, and the project row model_access holds the model's access time to the specification's
-8 ns (R19). Run ``signoff sim signoff/annpred.toml model_access --corner ss`` on commit da0d08d: t_wordline
-1.28 ns, t_bitline 3.82 ns, t_sense 0.90 ns, access time 6.00 ns, against 5.98 ns from the access bench on the
-whole core at ss (CI run of commit 373ae21). The decks' sum runs 0.3 to 1.9% over the access bench at the five
-corners (the decks run by hand on the CI run's netlist of commit 373ae21); most of the difference is the
-predictor's inputs on DOUT, which the sense deck carries and the core-only access bench does not.
+8 ns (R19). The CI run of commit afdafb3, against the access bench on the whole core in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 0.9 V
+     - t_wordline + t_bitline + t_sense
+     - Model's access time
+     - Access bench
+   * - tt
+     - 0.89 + 2.52 + 0.61 ns
+     - 4.03 ns
+     - 3.99 ns
+   * - ss
+     - 1.28 + 3.82 + 0.90 ns
+     - 6.00 ns
+     - 5.98 ns
+   * - ff
+     - 0.63 + 1.84 + 0.42 ns
+     - 2.89 ns
+     - 2.84 ns
+   * - sf
+     - 0.93 + 2.66 + 0.68 ns
+     - 4.26 ns
+     - 4.21 ns
+   * - fs
+     - 0.86 + 2.47 + 0.54 ns
+     - 3.87 ns
+     - 3.83 ns
+
+The decks' sum runs 0.3 to 1.9% over the access bench. Most of the difference is the predictor's inputs on DOUT,
+which the sense deck carries and the core-only access bench does not: without them the sense deck gave 0.575 ns at
+tt and 0.849 ns at ss (decks run by hand through tb/run_slice.py on the CI run's netlist of commit 373ae21).
 
 The planted fault decoder_driver_weak (tests/faults/decoder_driver_weak.patch) draws the output PMOS of the
 wordline driver ten times too long. The model's access time at ss then rises to 8.83 ns and the row model_access
@@ -113,7 +141,8 @@ word in use. model/sweep_table.py types the result out as doc/model_sweep.md, wh
 synthetic; real pixel statistics are not swept, and N matters in them only through how often PRED changes.
 
 The model against the transistor points at tt (model values from the parameters of the ``make sweep`` run on
-commit da0d08d; transistor figures from the CI run of commit 373ae21 unless named):
+commit da0d08d; transistor figures from the CI run of commit afdafb3, which gave the energy bench's and access
+bench's figures of the CI run of commit 373ae21 again):
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +158,7 @@ commit da0d08d; transistor figures from the CI run of commit 373ae21 unless name
      - 0.653 pJ (energy bench, extracted array)
    * - 1.2 V, the comparison stream (50%, distinct words, one PRED change)
      - 0.950 pJ a read
-     - 0.940 pJ a read (model bench, commit da0d08d)
+     - 0.940 pJ a read (model bench)
    * - Read access, 0.9 V
      - 4.03 ns
      - 3.99 ns (access bench, extracted array)

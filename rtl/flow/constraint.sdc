@@ -10,9 +10,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 # delay counts from the clock port.
 
 # DOUT settles at the strobe, in the high phase, and is added on the next rising edge, so the adder has the period
-# minus the access time (second review, case 4). Latest: the worst clock-to-DOUT at ss 0.9 V, 6.04 ns (image bench
-# at ss, CI run of commit 373ae21; the access bench gave 5.98 ns in the same run). Earliest: the earliest
-# clock-to-DOUT at ff 1.32 V, 1.40 ns (image bench at ff, same run).
+# minus the access time (second review, case 4). Latest: the worst clock-to-DOUT at ss 0.9 V, 6.04 ns (the image
+# bench's dout_last_ns at ss in the CI run of commit afdafb3, and from its waveforms in that of commit 373ae21; the
+# access bench gives 5.98 ns). Earliest: the earliest clock-to-DOUT at ff 1.32 V, 1.40 ns (its dout_first_ns at
+# ff, 1.396 ns, in the same runs).
 set_input_delay -clock clk -max 6.04 [get_ports {dout[*]}]
 set_input_delay -clock clk -min 1.40 [get_ports {dout[*]}]
 # the output latch's inverter, 0.8u over 1.6u, about an sg13g2_inv_1

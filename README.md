@@ -68,8 +68,9 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 The bitcell array is drawn (layout/array.py, doc/layout.rst) and every bench that holds it simulates its
 extraction (capacitance only, dummies included) with the periphery as schematic; the column slices (column_mc,
 write_release) load their lines with the extracted capacitances. Every figure below comes from the CI run of
-2026-12-25 on commit 373ae21 (`bash .ci/run` on a clean clone, `signoff run` of signoff/annpred.toml and
-signoff/annpred_array.toml) unless the row says otherwise. "Extracted" means the extracted array with the
+2026-12-25 on commit afdafb3 (`bash .ci/run` on a clean clone, `signoff run` of signoff/annpred.toml and
+signoff/annpred_array.toml) unless the row says otherwise; the figures of the rows that the CI run of commit
+373ae21 also had came out the same. "Extracted" means the extracted array with the
 periphery as schematic (signoff's table calls these rows "met on the schematic", since part of what they simulate
 is schematic); "schematic" means no part of the bench is drawn. "Pending" rows stand in signoff/pending with their
 reason.
@@ -90,10 +91,12 @@ pitch of 6.49 x 2.50 um.
 | image: 16-row image written and read back, errors | 0 | 0 at every corner (no wrong read, no DOUT glitch, no PRED error) | every corner | extracted | met |
 | function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | extracted | met |
 | power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 273.9 uW (core 94.5 uW, predictor 179.4 uW) | tt | extracted | pending |
-| model_energy: model against transistors | within 15% | no model yet | | | pending |
-| logic_bench: predictor RTL self-check, failures | 0 | 0 (547 windows) | Icarus | RTL | met |
+| model_energy: model against transistors, read energy on a 50% stream of distinct words | within 15% | 1.06% (model 7.600 pJ, core 7.520 pJ over 8 reads, doc/model.rst) | tt | model against extracted | met |
+| logic_bench: the predictor's RTL around the core's model, failures | 0 | 0 (465 windows, NSEL 0 to 7, 20 resets and 74 NSEL changes mid-window) | Icarus | RTL and model | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
-| flow_routing, flow_setup, flow_hold | 0 violations, slack at least 0 | no flow yet | | | pending |
+| flow_routing: the predictor through the stock OpenROAD flow, router violations | 0 | 0 | the flow | routed layout | met |
+| flow_setup: worst setup slack, slow and fast libraries each alone, 5% derate | at least 0 ns | 0.975 ns (slow; 0.996 ns fast) | the flow | routed layout | met |
+| flow_hold: worst hold slack, the same corners | at least 0 ns | 0.110 ns (fast; 0.229 ns slow) | the flow | routed layout | met |
 | array_leakage (drawn array's configuration): the array alone, per bit | at most 2 nA | 1.51 nA | ff | extracted | met |
 | drawn array: DRC (the kit's KLayout decks), LVS, extraction | 0 errors, a match | 0 errors, a match, SIGNOFF PASS | | layout | met |
 
@@ -102,6 +105,8 @@ The project's own rows, beside the specification's:
 | Row | Limit | Figure | Where | From | Status |
 |---|---|---|---|---|---|
 | kit_rules: LU.b and the wide-line spacing on the drawn GDS, by layout/kit_rules.py | 0 violations | 0 | the GDS | layout | met |
+| model_access: the model's access time from its three delay decks, 0.9 V (R19) | at most 8 ns | 6.00 ns (2.89 to 6.00 ns over the five corners) | ss | model from decks on the extracted loads | met |
+| logic_registers: the reset test's registers unknown after reset, or missing from its list | 0 | 0 | Icarus | RTL | met |
 | miss_margin: mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 200.1 mV at ss, 640.8 mV at ff | ss, ff | slice on extracted loads | met |
 | hit_margin: correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 563.8 mV at ss, 582.6 mV at ff | ss, ff | slice on extracted loads | met |
 | core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 1.37 uA | ff | extracted | met |
@@ -139,6 +144,20 @@ The planted fault wdriver_bl_data_phase (tests/faults/) gates the write driver's
 of its complement; signoff reruns write_release_errors at every corner on a patched copy, and the faults check passed (the row failed on the copy).
 The planted layout fault layout_word_contact leaves the word gates' contact out of the drawing script; the drawn
 array's configuration rebuilds the GDS on a patched copy, its LVS fails there, and the faults check passed.
+The planted fault decoder_driver_weak draws the output PMOS of the decoder's wordline driver 1.3 um long instead of
+0.13 um; the model's access time at ss rises to 8.83 ns (``signoff sim`` on a patched copy) and model_access fails
+on the copy. The planted logic fault predictor_sum_start starts each window's sum at 0 instead of 2^N, so PRED is
+truncated instead of rounded; the logic bench counts 2,882 failures on the patched copy (`make -s logic`). The
+faults check of the CI run passed for all three faults of signoff/annpred.toml.
+
+The model (model/annpred_model.sv, doc/model.rst) takes its seven values from block decks at the run's corner, never
+from the run it is compared with: at tt and 1.2 V a read's fixed part is 0.340 pJ, a mispredicted column 54.8 fJ, a
+DOUT transition 14.6 fJ and a pred-line flip 54.8 fJ. On the comparison stream (8 reads of distinct words, 50%
+correct prediction, one PRED change) the core took 7.520 pJ and the model gives 7.600 pJ. Its access time at 0.9 V
+runs 0.3 to 1.9% over the access bench's at each corner. `make sweep` gives the model's energy against the
+correct-prediction rate, N and supply (doc/model_sweep.md, synthetic streams). The predictor's stock-flow run
+(rtl/flow/) gives DOUT an input delay of 6.04 ns for setup and 1.40 ns for hold, the image bench's latest DOUT at
+ss (dout_last_ns) and earliest at ff (dout_first_ns); its worst setup path starts at RE.
 Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (ss and ff at
 0.9 V and 85 C, ss at 0.9 V and 0 C, ff at 1.32 V and 0 C), outside CI: every row held (doc/crossings.rst). Those
 runs were on schematics with estimated wire loads, before the array was drawn, and were not rerun on the
@@ -179,45 +198,46 @@ No block has a feedback amplifier or a self-biased circuit, so no stability or s
 
 ### CPU time of the benches
 
-One ngspice run a bench, one thread, every simulation on the KLU solver. The times are the wall time of each run
-(from its files' times) in the CI run of commit 373ae21, with 8 runs at a time on 8 cores, so close to each run's
-CPU time on a loaded machine. Every bench that holds the array simulates its extraction: 3,420 devices, 780 of
-them dummies with every terminal on one rail, which LVS drops but the simulation keeps, and about 11,700 capacitors. The same runs take
-different times from one CI run to the next: write_release took 17 to 21 s a run in the CI run of commit 421a5ed
-and 28 to 39 s in that of commit 6f64f6b.
+One ngspice run a bench, one thread, every simulation on the KLU solver; the core benches go straight to gmin
+stepping for their operating point (`.option noopiter`), which cut leakage_core's time by a quarter with the same
+figures. The times are the wall time of each run (from its files' times) in the CI run of commit afdafb3, with 8
+runs at a time on 8 cores, so close to each run's CPU time on a loaded machine. Every bench that holds the array
+simulates its extraction: 3,420 devices, 780 of them dummies with every terminal on one rail, which LVS drops but
+the simulation keeps, and about 11,700 capacitors. The same runs take different times from one CI run to the
+next: image took 1,506 to 1,647 s a run in the CI run of commit 373ae21 and 1,626 to 1,722 s in this one.
 
 | Bench | What it simulates | Runs in CI | Time a run | Budget a run |
 |---|---|---|---|---|
-| logic | the predictor's RTL in Icarus, 547 windows | 1 | about 1 s | 600 s with the flow |
+| flow | the predictor through the stock OpenROAD flow (rtl/flow/flow.sh), timed at the slow and fast libraries | 1 | 158 s | 600 s with logic |
+| logic | the predictor's RTL around the core's model in Icarus (465 windows) and the reset test | 1 | about 1 s | (with the flow) |
 | kit_rules | layout/kit_rules.py on the drawn GDS | 1 | about 1 s | (with the array) |
+| model | the model's seven block decks, the core on the comparison stream (10 cycles), the model in Icarus | tt | 699 s | 900 s |
+| model_access | the three delay decks and the model | 5 corners at 0.9 V, and 5 more with the planted fault | 14 to 15 s | (with the faults) |
 | predictor_gates_n1 | the predictor's gates alone, the image case's reads of rows 0 to 7 at N = 1 after one write, 12 cycles | ss | 270 s | 800 s for both halves |
-| predictor_gates_n0 | the same, the reads of rows 6 and 7 at N = 1 and 8 to 15 at N = 0, 13 cycles | ss | 298 s | (with n1) |
-| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.3 s a sample (152 s in all) | 400 s with the state benches |
-| column_mc | the far column as a slice of 470 devices on the extracted loads (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 15.7 s a sample on average (12 to 23 s); 6,261 s in all | 22 s |
-| write_release | control, decoder, a write driver and 3 cells on the extracted loads, 5 cycles | 5 corners, and 5 more with the planted fault | 21 to 25 s | 600 s for the fault |
-| access | the core, row 15 and the output latches preloaded, two reads and an idle cycle (2.6 cycles) | 5 corners at 0.9 V | 159 to 216 s | 200 s |
-| energy | the core, six rows preloaded, six reads (6.6 cycles) | tt at 0.9 V | 353 s | 300 s |
+| predictor_gates_n0 | the same, the reads of rows 6 and 7 at N = 1 and 8 to 15 at N = 0, 13 cycles | ss | 287 s | (with n1) |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.3 s a sample (146 s in all) | 400 s with the state benches |
+| column_mc | the far column as a slice of 470 devices on the extracted loads (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 15.1 s a sample on average (11.5 to 20.5 s); 6,026 s in all | 22 s |
+| write_release | control, decoder, a write driver and 3 cells on the extracted loads, 5 cycles | 5 corners, and 5 more with the planted fault | 20 to 23 s | 600 s for the faults |
+| access | the core, row 15 and the output latches preloaded, two reads and an idle cycle (2.6 cycles) | 5 corners at 0.9 V | 171 to 230 s | 200 s |
+| energy | the core, six rows preloaded, six reads (6.6 cycles) | tt at 0.9 V | 327 s | 300 s |
 | leakage | the array alone, two states | ff | 20 s | 400 s with the state benches |
-| array_leakage | the same deck, in the drawn array's configuration, beside the macro's sign-off | ff | the configuration's checks: DRC 36 s, LVS and extraction 23 s, the leakage row 64 s, the layout fault 6 s | 400 s with DRC, LVS and extraction |
-| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 295 s | 400 s with the state benches |
-| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles | 5 corners | 1,506 to 1,647 s | 1,100 s |
-| power | the whole macro with the predictor's gates, one whole window of 16 reads at N = 4, 19 cycles | tt | 1,837 s | 900 s |
+| array_leakage | the same deck, in the drawn array's configuration, beside the macro's sign-off | ff | the configuration's checks: DRC 31 s, LVS and extraction 26 s each, the leakage row 55 s, the layout fault 8 s | 400 s with DRC, LVS and extraction |
+| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 194 s | 400 s with the state benches |
+| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles | 5 corners | 1,626 to 1,722 s | 1,100 s |
+| power | the whole macro with the predictor's gates, one whole window of 16 reads at N = 4, 19 cycles | tt | 1,929 s | 900 s |
 
-One run of image at tt on the extracted array was timed before the array's layout key landed: 1,481 s with five
-to seven other ngspice runs on the machine, against 1,152 to 1,236 s a run on schematics in the CI run of commit
-421a5ed. Against that run, the dummies and the wiring cost image 31%, access 30%, energy 34% and power 13% more
-time a run.
-
-The whole CI run of commit 373ae21 on a clean clone took 42 minutes (2,517 s, 02:49 to 03:31 UTC on 2026-12-25,
-8 cores, rc 0, SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array), within the 45 minutes allowed and
-over the specification's aim of 30. The CI run of commit 421a5ed on schematics took 39 minutes, that of commit
-6f64f6b 57 and the first cut's 81. The runs add up to about 18,300 s, so even packed perfectly they need 38
-minutes on 8 cores. A machine with 2 cores would not finish inside CI's two hours: 18,300 s over 2 cores is 2.5
-hours at this run's speeds. signoff starts the locked rows' runs first: the five image runs (25 to 27 minutes
-each) and the power run (31 minutes) start at once, the 400 column_mc samples fill the other cores and then the
-freed ones, and the project rows' runs come last, before the planted fault's five runs. Two single runs, image and
-power, exceed the 15-minute cap for one run (pending as run_time); their time goes into evaluating every
-transistor at each Newton iteration, and neither can lose cycles without judging less (doc/design_review.rst, R9).
+The whole CI run of commit afdafb3 on a clean clone took 44.9 minutes (2,693 s, 05:20 to 06:05 UTC on 2026-12-25,
+8 cores, rc 0, SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array), within the 45 minutes allowed by
+19 s and over the specification's aim of 30. The CI run of commit 373ae21 took 42 minutes, that of commit 421a5ed
+on schematics 39, that of commit 6f64f6b 57 and the first cut's 81. The runs add up to about 19,600 s, so even
+packed perfectly they need 41 minutes on 8 cores. A machine with 2 cores would not finish inside CI's two hours:
+19,600 s over 2 cores is 2.7 hours at this run's speeds. signoff starts the locked rows' runs first: the flow, the
+five image runs (27 to 29 minutes each), the power run (32 minutes) and the model start at once, the 400
+column_mc samples fill the freed cores, and the project rows' runs come last: the two predictor_gates runs and
+leakage_core started 39 minutes in and ended at 44, with most cores idle, before the planted faults' runs (one
+minute). Two single runs, image and power, exceed the 15-minute cap for one run (pending as run_time); their time
+goes into evaluating every transistor at each Newton iteration, and neither can lose cycles without judging less
+(doc/design_review.rst, R9).
 
 ## Layout of the project
 
