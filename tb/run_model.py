@@ -110,19 +110,11 @@ def run_core(bench, folder, netlist, header):
     deck_path = run_slice.deck_file(bench, TB / "model")
     if not deck_path.is_file():
         raise ModelError(f"no file {deck_path}")
-    run_deck = folder / f"{bench}.sp"
-    run_deck.write_text(core_deck(bench, deck_path, netlist, header))
-    log_path = folder / f"{bench}.log"
-    with open(log_path, "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", run_deck.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0:
-        raise ModelError(f"ngspice exited with {done.returncode}; see {log_path}")
     try:
-        return {name: float(value) for name, value in run_slice.judge(deck_path.read_text(), text).items()}
+        measures = run_slice.simulate(bench, folder, core_deck(bench, deck_path, netlist, header), deck_path)
     except run_slice.SliceError as error:
-        raise ModelError(f"{error}; see {log_path}") from None
+        raise ModelError(str(error)) from None
+    return {name: float(value) for name, value in measures.items()}
 
 
 def run_sliced(bench):
@@ -271,7 +263,8 @@ def energy_bench():
     magnitude, signed = error_pct(model["counted_energy_pj"], core_pj)
     counted = int(model["counted_reads"])
     out.append(f"model_access_ns = {model['access_ns']:.6g}")
-    out += [f"stream_{name} = {value}" for name, value in reads.items()]
+    out += [f"stream_{name} = {value:.6g}" if isinstance(value, float) else f"stream_{name} = {value}"
+            for name, value in reads.items()]
     out += [f"stream_reads = {counted}", f"stream_miss_columns = {model['counted_miss_columns']:g}",
             f"stream_dout_transitions = {model['counted_dout_transitions']:g}",
             f"stream_flips = {model['counted_flips']:g}",

@@ -92,6 +92,23 @@ def judge(deck, log):
     return values
 
 
+def simulate(bench, folder, deck, deck_path):
+    """ngspice on an assembled deck in folder, as BENCH.sp with its log BENCH.log; the measures of deck_path."""
+    run_deck = folder / f"{bench}.sp"
+    run_deck.write_text(deck)
+    log_path = folder / f"{bench}.log"
+    with open(log_path, "w") as log:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", run_deck.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SliceError(f"ngspice exited with {done.returncode}; see {log_path}")
+    try:
+        return judge(deck_path.read_text(), text)
+    except SliceError as error:
+        raise SliceError(f"{error}; see {log_path}") from None
+
+
 def deck_file(bench, decks):
     """A slice's deck in the folder decks: NAME.sp for a slice FOLDER_NAME whose folder is FOLDER, else BENCH.sp."""
     folder = Path(decks)
@@ -127,19 +144,8 @@ def run(bench, decks=None, slices=column_loads.SLICES):
         raise SliceError(str(error)) from None
     loads_path = folder / f"{bench}_loads.inc"
     loads_path.write_text(column_loads.include(bench, nodes, loads, netlist))
-    run_deck = folder / f"{bench}.sp"
-    run_deck.write_text(assemble(bench, deck_path, header.resolve(), netlist.resolve(), loads_path.resolve()))
-    log_path = folder / f"{bench}.log"
-    with open(log_path, "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", run_deck.name], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SliceError(f"ngspice exited with {done.returncode}; see {log_path}")
-    try:
-        measures = judge(deck_path.read_text(), text)
-    except SliceError as error:
-        raise SliceError(f"{error}; see {log_path}") from None
+    deck = assemble(bench, deck_path, header.resolve(), netlist.resolve(), loads_path.resolve())
+    measures = simulate(bench, folder, deck, deck_path)
     return column_loads.figures(loads) + [f"{name} = {value}" for name, value in measures.items()]
 
 
