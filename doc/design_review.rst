@@ -274,7 +274,7 @@ scheduling; nothing was simulated in that review.
      - serious
      - The locked rows stand longest run first; power at N = 0 is to be a short bench of its own beside the
        locked power row at N = 4; no single run may exceed 15 minutes.
-     - The README's bench table and the CI run's minutes (44.9 minutes on 8 cores). Power at N = 0 is not built
+     - The README's bench table and the CI runs' minutes (44.9 and 42.9 minutes on 8 cores). Power at N = 0 is not built
        yet (pending power_n0); image and power still exceed the 15-minute cap for one run (pending run_time).
    * - R19
      - A model bench that reruns the core's 50% stream at five corners costs about 5,400 s of CPU.
