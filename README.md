@@ -145,10 +145,10 @@ of its complement; signoff reruns write_release_errors at every corner on a patc
 The planted layout fault layout_word_contact leaves the word gates' contact out of the drawing script; the drawn
 array's configuration rebuilds the GDS on a patched copy, its LVS fails there, and the faults check passed.
 The planted fault decoder_driver_weak draws the output PMOS of the decoder's wordline driver 1.3 um long instead of
-0.13 um; the model's access time at ss rises to 8.83 ns (``signoff sim`` on a patched copy) and model_access fails
-on the copy. The planted logic fault predictor_sum_start starts each window's sum at 0 instead of 2^N, so PRED is
-truncated instead of rounded; the logic bench counts 2,882 failures on the patched copy (`make -s logic`). The
-faults check of the CI run passed for all three faults of signoff/annpred.toml.
+0.13 um; on the patched copy the model's access time rises to 4.96 to 8.83 ns over the corners (8.83 ns at ss) and
+model_access fails. The planted logic fault predictor_sum_start starts each window's sum at 0 instead of 2^N, so
+PRED is truncated instead of rounded; the logic bench counts 2,882 failures on the patched copy. Those figures are
+the faults check's runs in the CI run, which passed for all three faults of signoff/annpred.toml.
 
 The model (model/annpred_model.sv, doc/model.rst) takes its seven values from block decks at the run's corner, never
 from the run it is compared with: at tt and 1.2 V a read's fixed part is 0.340 pJ, a mispredicted column 54.8 fJ, a
