@@ -125,7 +125,8 @@ every corner at 0.9 V, and the project row model_access holds the model's access
 
 The decks' sum runs 0.3 to 1.9% over the access bench. Most of the difference is the predictor's inputs on DOUT,
 which the sense deck carries and the core-only access bench does not: without them the sense deck gave 0.575 ns at
-tt and 0.849 ns at ss (decks run by hand through tb/run_slice.py on the CI run's netlist of commit 373ae21).
+tt and 0.849 ns at ss (the decks run through tb/run_slice.py outside signoff, on the CI run's netlist of commit
+373ae21).
 
 The planted fault decoder_driver_weak (tests/faults/decoder_driver_weak.patch) draws the output PMOS of the
 wordline driver ten times too long. The model's access time at ss then rises to 8.83 ns and the row model_access

@@ -73,7 +73,8 @@ def test_wordline_without_a_clock_edge(tmp_path):
 
 @pytest.mark.parametrize("bench", MODEL)
 def test_includes(tmp_path, bench):
-    """Two folders below the project's root, the decks still reach the cells, and the loads file is theirs."""
+    """Two folders below the project's root, the decks still reach the cells and the shared slice parts in tb/, and
+    the loads file is theirs."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt array A VSS\nCw0 A VSS 1f\n.ends array\n")
     deck = run_slice.deck_file(bench, run_slice.deck_folder(bench))
@@ -84,7 +85,8 @@ def test_includes(tmp_path, bench):
     assert includes[:2] == [str(tmp_path / "header.spice"), str(netlist)] and str(loads) in includes
     cells = [path for path in includes if path not in (str(tmp_path / "header.spice"), str(netlist), str(loads))]
     assert os.path.join(ROOT, "cells", "control.sp") in cells
-    assert all(os.path.isfile(path) and os.path.dirname(path) == os.path.join(ROOT, "cells") for path in cells)
+    folders = (os.path.join(ROOT, "cells"), os.path.join(ROOT, "tb"))
+    assert all(os.path.isfile(path) and os.path.dirname(path) in folders for path in cells)
 
 
 @pytest.mark.parametrize("bench", MODEL)
