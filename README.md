@@ -69,7 +69,8 @@ The bitcell array is drawn (layout/array.py, doc/layout.rst) and every bench tha
 extraction (capacitance only, dummies included) with the periphery as schematic; the column slices (column_mc,
 write_release) load their lines with the extracted capacitances. Every figure below comes from the CI run of
 2026-12-25 on commit afdafb3 (`bash .ci/run` on a clean clone, `signoff run` of signoff/annpred.toml and
-signoff/annpred_array.toml) unless the row says otherwise; the CI run of commit 4c66ddf gave every figure again,
+signoff/annpred_array.toml) unless the row says otherwise; the CI runs of commits 4c66ddf and 8cb7c8c gave every
+figure again,
 and the figures of the rows that the CI run of commit 373ae21 also had came out the same. "Extracted" means the extracted array with the
 periphery as schematic (signoff's table calls these rows "met on the schematic", since part of what they simulate
 is schematic); "schematic" means no part of the bench is drawn. "Pending" rows stand in signoff/pending with their
@@ -229,7 +230,8 @@ next: image took 1,506 to 1,647 s a run in the CI run of commit 373ae21 and 1,62
 The whole CI run of commit afdafb3 on a clean clone took 44.9 minutes (2,693 s, 05:20 to 06:05 UTC on 2026-12-25,
 8 cores, rc 0, SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array), within the 45 minutes allowed by
 19 s and over the specification's aim of 30; the CI run of commit 4c66ddf (06:24 to 07:07 UTC, the same verdicts
-and figures) took 42.9 minutes (2,575 s), its image runs 1,471 to 1,598 s and its power run 1,770 s. The margin
+and figures) took 42.9 minutes (2,575 s), its image runs 1,471 to 1,598 s and its power run 1,770 s, and that of
+commit 8cb7c8c (07:18 to 08:01 UTC, the same verdicts and figures) 43.0 minutes (2,578 s). The margin
 to 45 minutes is thin, and a slower machine would not keep it. The CI run of commit 373ae21 took 42 minutes, that of commit 421a5ed
 on schematics 39, that of commit 6f64f6b 57 and the first cut's 81. The runs add up to about 19,600 s, so even
 packed perfectly they need 41 minutes on 8 cores. A machine with 2 cores would not finish inside CI's two hours:
