@@ -7,7 +7,7 @@ PYTHON   ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD    := build
 
-.PHONY: all setup predictor layout pictures logic flow stimulus array kit_rules test signoff image sweep crossings clean
+.PHONY: all setup predictor route layout pictures logic flow cases stimulus array kit_rules test signoff image sweep crossings clean
 
 all: predictor layout
 
@@ -16,27 +16,40 @@ setup:
 	$(PYTHON) -m pip install --quiet pytest
 	$(PYTHON_KLAYOUT) -m pip install --quiet pytest
 
-# predictor generator: gates from the RTL, then SPICE on the kit's cells
+# predictor generator: the stock flow's routed netlist, typed out as SPICE on the kit's cells with its wire
+ROUTED := $(BUILD)/flow/results/ihp-sg13g2/predictor/base
 predictor: $(BUILD)/predictor/predictor.sp $(BUILD)/logic/predictor_cosim.vvp
 
-$(BUILD)/predictor/predictor.json: rtl/predictor.sv rtl/synth.tcl
-	mkdir -p $(BUILD)/predictor
-	LIBERTY=$(LIBERTY) OUT=$(BUILD)/predictor TMPDIR=/tmp yosys -q -l $(BUILD)/predictor/synth.log -c rtl/synth.tcl
+# the stock flow, once (rtl/flow/flow.sh route); the flow bench judges this run
+route: $(ROUTED)/6_final.v
 
-$(BUILD)/predictor/predictor.sp: $(BUILD)/predictor/predictor.json rtl/netlist_to_spice.py
-	$(PYTHON) rtl/netlist_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+$(ROUTED)/6_final.v: rtl/predictor.sv rtl/flow/config.mk rtl/flow/constraint.sdc rtl/flow/make_tracks.tcl \
+    rtl/flow/fastroute.tcl
+	bash rtl/flow/flow.sh route
+
+$(BUILD)/predictor/predictor.sp: $(ROUTED)/6_final.v rtl/routed_to_spice.py rtl/spef.py
+	$(PYTHON) rtl/routed_to_spice.py $(ROUTED)/6_final.v $(ROUTED)/6_final.spef \
+	  $(STDCELL)/spice/sg13g2_stdcell.spice $(LIBERTY) $(BUILD)/predictor
 
 # the RTL for d_cosim in the image bench
 $(BUILD)/logic/predictor_cosim.vvp: tb/predictor_cosim.sv rtl/predictor.sv
 	mkdir -p $(BUILD)/logic
 	iverilog -g2012 -o $@ $^
 
+# the power benches' streams, typed out from the generator's reference (committed beside their script)
+cases:
+	$(PYTHON) tests/cases/power_streams.py tests/cases
+
 # the benches' generated includes, typed out from the case files by tb/stimulus/stimulus.py (committed beside them)
 STIM_DIR ?= tb/stimulus
 STIM     := $(PYTHON) tb/stimulus/stimulus.py
 stimulus:
 	$(STIM) tests/cases/image.case $(STIM_DIR)/image.inc --pins macro --reset-edge --array xarray --periphery xperiphery
-	$(STIM) tests/cases/power.case $(STIM_DIR)/power.inc --pins macro --array xarray --card .ic --periphery xdut.xperiphery
+	$(STIM) tests/cases/power.case $(STIM_DIR)/power_joint.inc --pins macro --array xarray --card .ic --periphery xdut.xperiphery
+	$(STIM) tests/cases/power.case $(STIM_DIR)/power_core.inc --pins core --pred --array xarray --card .ic --periphery xdut
+	$(STIM) tests/cases/power.case $(STIM_DIR)/power_predictor.inc --pins predictor --no-dout
+	$(STIM) tests/cases/power_n0.case $(STIM_DIR)/power_n0_core.inc --pins core --pred --array xarray --card .ic --periphery xdut
+	$(STIM) tests/cases/power_n0.case $(STIM_DIR)/power_n0_predictor.inc --pins predictor --no-dout
 	$(STIM) tests/cases/access.case $(STIM_DIR)/access.inc --pins core --array xarray --card .ic --periphery xdut
 	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy.inc --pins core --array xarray --card .ic --periphery xdut
 	$(STIM) tests/cases/model_fixed.case $(STIM_DIR)/model_fixed.inc --pins core --array xarray --card .ic --periphery xdut
@@ -82,12 +95,12 @@ logic:
 	iverilog -g2012 -o $(BUILD)/logic/predictor_reset_tb.vvp tb/predictor_reset_tb.sv $(LOGIC_SOURCES)
 	vvp -n $(BUILD)/logic/predictor_reset_tb.vvp +registers=$(BUILD)/logic/predictor_registers.txt
 
-# the predictor through the kit's stock OpenROAD flow, judged at the slow and fast corners (rtl/flow/)
+# the routed predictor judged at the slow and fast corners (rtl/flow/); it does not route again
 flow:
-	bash rtl/flow/flow.sh
+	bash rtl/flow/flow.sh judge
 
-# the layout measures need the klayout module
-test: predictor layout
+# the layout measures need the klayout module; the tests need no routed generator
+test: $(BUILD)/logic/predictor_cosim.vvp layout
 	$(PYTHON) -m pytest -q tests --ignore=tests/test_kit_rules.py
 	$(PYTHON_KLAYOUT) -m pytest -q tests/test_kit_rules.py
 	$(MAKE) -s logic

@@ -2,7 +2,9 @@
 // It averages the pixels read in a window of 2^N reads (both pixels of each word, so 2^(N+1) pixels) and holds the
 // rounded average on PRED for the next window. Each read's DOUT is added on the rising edge after the read, when it
 // has been held since the strobe; the window's sum starts at 2^N, so that the shift right by N+1 rounds. PRED loads
-// on the falling edge after the window's last add, when no read wordline is high.
+// on the falling edge after the window's last add, when no read wordline is high. Every register group has its own
+// clock gate, opened only on an edge where the group's next value can differ from its present one, so that at
+// N = 0, where every read ends a window, the upper sum, the upper count and the held N stay unclocked.
 
 module predictor (
   input  logic        clk,
@@ -33,8 +35,8 @@ module predictor (
   assign n_now = first ? n_pin : n_held;
 
   // sum and count
-  // The upper sum bits and the upper count bits take a clock only on a carry into them, and start, only at a window
-  // start, so that a read clocks 12 of the 32 flip-flops on most reads.
+  // The upper sum bits and the upper count bits take a clock only on a carry into them, or at a window start when
+  // they are not already zero; start and the held N only after reset or when NSEL has changed at a window start.
   logic [12:0] base;
   logic [8:0]  pixels;
   logic [9:0]  low_next;
@@ -46,16 +48,19 @@ module predictor (
   assign high_next  = base[12:9] + {3'd0, low_next[9]};
   assign count_next = (first ? 5'd0 : count) + {4'd0, read_flag};
 
-  logic carry_sum, carry_count;
-  assign carry_sum   = first | low_next[9];
-  assign carry_count = first | (read_flag & count[0]);
+  // At a window start base[12:9] is zero (base is at most 16), so high_next is low_next[9], and count_next is at
+  // most 1.
+  logic carry_sum, carry_count, new_n;
+  assign carry_sum   = low_next[9] | (first & (|sum[12:9]));
+  assign carry_count = first ? (|count[4:1]) : (read_flag & count[0]);
+  assign new_n       = start | (done & (n_pin != n_held));
 
   // clock gates
   logic clk_window, clk_high, clk_count, clk_start, clk_pred;
   clock_gate window_gate (.clk(clk),  .enable(read_flag | first), .gated(clk_window));
   clock_gate high_gate   (.clk(clk),  .enable(carry_sum),         .gated(clk_high));
   clock_gate count_gate  (.clk(clk),  .enable(carry_count),       .gated(clk_count));
-  clock_gate start_gate  (.clk(clk),  .enable(first),             .gated(clk_start));
+  clock_gate start_gate  (.clk(clk),  .enable(new_n),             .gated(clk_start));
   clock_gate pred_gate   (.clk(~clk), .enable(done),              .gated(clk_pred));
 
   // read flag, every cycle

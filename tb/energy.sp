@@ -4,7 +4,7 @@
 * (.ic, held through the operating point); the bench reads them (cycles 0 to 5). The energy is the charge that the
 * core's own supplies (periphery and cell array) deliver over two reads of each kind, each window holding two
 * evaluations and two bitline recharges (in the low phase after each read) of its kind.
-* tb/check_reads.py (--held-pred) judges every read's 16 DOUT bits and counts reads whose DOUT moves more than once.
+* tb/measure/check_reads.py (--held-pred) judges every read's 16 DOUT bits and counts reads whose DOUT moves more than once.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../cells/core.sp

@@ -3,7 +3,7 @@
 * the CPU budget allows; its outputs reach the pred line buffers and the PRED pins through sg13g2_buf_2, and the
 * power bench keeps the gate netlist. Every input goes through sg13g2_buf_2 from a bench supply and is held for
 * exactly the stated hold time after each rising edge; each DOUT and PRED drives an sg13g2_inv_1 and 5 fF.
-* tb/check_reads.py counts wrong reads, reads with more than one DOUT transition and PRED values other than the
+* tb/measure/check_reads.py counts wrong reads, reads with more than one DOUT transition and PRED values other than the
 * window average, and takes the time from a read wordline falling to a pred line moving.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice

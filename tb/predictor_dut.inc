@@ -1,7 +1,8 @@
 * The predictor generator's gate netlist on its own supply vddp, as in the macro: CLK through sg13g2_buf_2 from the
 * bench supply, and each PRED bit loaded by the two pred line buffers that it drives in the macro (on the bench
 * supply, their lines left open) and by the pin's next stage (stimulus/predictor_loads.inc).
-* Used by tb/predictor_gates_n1.sp and tb/predictor_gates_n0.sp, with the run and its output, which both share.
+* Used by tb/predictor_gates_n1.sp and tb/predictor_gates_n0.sp (whose run is predictor_gates_run.inc) and by
+* tb/power_predictor.sp.
 vstim_clk stim_clk 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 xbuf_clk CLK stim_clk vbench 0 sg13g2_buf_2
 
@@ -26,25 +27,3 @@ xpb13 PRED5 open_pl13 open_plb13 vbench 0 predbuf
 xpb14 PRED6 open_pl14 open_plb14 vbench 0 predbuf
 xpb15 PRED7 open_pl15 open_plb15 vbench 0 predbuf
 .include stimulus/predictor_loads.inc
-
-* The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
-* and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
-.option noopiter
-
-* The run ends just past the last cycle's rising edge, before which check_reads takes the last PRED.
-.tran 0.1n {(cycles-0.4)*tclk}
-
-.control
-save v(clk)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(pred0) v(pred1) v(pred2) v(pred3) v(pred4) v(pred5) v(pred6) v(pred7)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata predictor_gates.dat v(clk)
-+ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-+ v(pred0) v(pred1) v(pred2) v(pred3) v(pred4) v(pred5) v(pred6) v(pred7)
-quit
-.endc

@@ -8,7 +8,9 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIPHERIES = ("annpred_periphery", "annpred_open")
 # benches that set or probe cell states, and so hold their arrays at the top level
-DECKS = ("access", "energy", "power", "leakage_core", "image", "model/fixed", "model/stream")
+DECKS = ("access", "energy", "power_core", "power_joint", "leakage_core", "image", "model/fixed", "model/stream")
+# the power benches' core deck names its stimulus by the bench (BENCH_core.inc); the wiring is checked on each
+BENCHES = {"power_core": ("power", "power_n0")}
 NODE = re.compile(r"\bv\(([^),]+)\)", re.IGNORECASE)
 
 
@@ -29,9 +31,10 @@ def cards(path):
     return out
 
 
-def load(path, subckts=None):
+def load(path, subckts=None, bench=None):
     """The subcircuits of a netlist and the files it includes that exist (a kit's files are not read), and its
-    top-level cards outside .control."""
+    top-level cards outside .control; BENCH in an include's name (bench, as the cards are in lower case) stands for
+    bench."""
     subckts = {} if subckts is None else subckts
     top, body, control = [], None, False
     for card in cards(path):
@@ -43,9 +46,10 @@ def load(path, subckts=None):
         elif control:
             continue
         elif words[0] == ".include":
-            included = os.path.join(os.path.dirname(path), words[1].strip("'\""))
+            name = words[1].strip("'\"")
+            included = os.path.join(os.path.dirname(path), name.replace("bench", bench) if bench else name)
             if os.path.exists(included):
-                top += load(included, subckts)[1]
+                top += load(included, subckts, bench)[1]
         elif words[0] == ".subckt":
             body = subckts[words[1]] = {"ports": [word for word in words[2:] if "=" not in word], "cards": []}
         elif words[0] == ".ends":
@@ -118,14 +122,14 @@ def late_parameters(subckts, top):
             for node in nets[99:] if node in params]
 
 
-def deck_problems(path):
+def deck_problems(path, bench=None):
     """Problems of a bench: its arrays' wiring, every node that it names, and a state for every cell of each
     top-level array."""
-    subckts, top = load(path)
+    subckts, top = load(path, bench=bench)
     problems = pairing(subckts, top) + late_parameters(subckts, top)
     named = {}
-    included = [os.path.join(os.path.dirname(path), card.split()[1]) for card in cards(path)
-                if card.startswith(".include") and "stimulus/" in card]
+    names = [card.split()[1] for card in cards(path) if card.startswith(".include") and "stimulus/" in card]
+    included = [os.path.join(os.path.dirname(path), name.replace("bench", bench) if bench else name) for name in names]
     for source in [path, *included]:
         for card in cards(source):
             if card.split()[0] in (".ic", ".nodeset", ".save", ".meas", ".measure", "save"):
@@ -144,9 +148,9 @@ def deck_problems(path):
     return problems
 
 
-@pytest.mark.parametrize("deck", DECKS)
-def test_bench_wires_its_arrays_at_the_top_level(deck):
-    assert deck_problems(os.path.join(ROOT, "tb", f"{deck}.sp")) == []
+@pytest.mark.parametrize("deck,bench", [(deck, bench) for deck in DECKS for bench in BENCHES.get(deck, (None,))])
+def test_bench_wires_its_arrays_at_the_top_level(deck, bench):
+    assert deck_problems(os.path.join(ROOT, "tb", f"{deck}.sp"), bench) == []
 
 
 @pytest.mark.parametrize("netlist,subckt", [("core.sp", "annpred_core"), ("annpred.sp", "annpred_rails")])

@@ -26,6 +26,17 @@ idle
 idle
 """
 
+# the same reads, with the case ending in the second: cycles 0 to 4, the last read's rising edge at 4.5 periods
+# and its DOUT due 0.9 periods later, at 5.4 periods (54 ns)
+LAST_READ = """
+nsel 0
+reset
+write 0 1234
+write 1 abcd
+read 0
+read 1
+"""
+
 
 def square(times, edges):
     """A 0/VDD wave that toggles at each time in edges, starting low; 50 ps ramps."""
@@ -41,11 +52,12 @@ def square(times, edges):
     return values
 
 
-def macro_waves(case, strobe=0.3, late_pred=False, glitch=None, wrong=None, rwl=True):
-    """Waveforms of a macro that does exactly what the reference says, with faults asked for."""
+def macro_waves(case, strobe=0.3, late_pred=False, glitch=None, wrong=None, rwl=True, end=0.3):
+    """Waveforms of a macro that does exactly what the reference says, with faults asked for; cycle k's rising
+    edge is at k + 0.5 periods, and the run ends at (cycles + end) periods."""
     expected = cases.reference(case)
     count = len(case.cycles)
-    times = [index * STEP for index in range(int((count + 0.3) * PERIOD / STEP))]
+    times = [index * STEP for index in range(int((count + end) * PERIOD / STEP))]
     clock = [edge for cycle in range(count + 1) for edge in ((cycle + 0.5) * PERIOD, (cycle + 1) * PERIOD)]
     waves = {"time": times, "clk": square(times, clock)}
     dout = {bit: [] for bit in range(16)}
@@ -151,6 +163,32 @@ def test_dout_times_take_the_earliest_and_the_latest_read(tmp_path, early, late)
 def test_wrong_bit(tmp_path):
     code, figures = run(SMALL, macro_waves(cases.parse(SMALL), wrong=(4, 1 << 9)), tmp_path)
     assert code == 0 and figures["read_errors"] == 1 and figures["errors"] == 1
+
+
+@pytest.mark.parametrize("strobe, errors", [(0.85, 0), (0.95, 1)])
+def test_last_read_judged_at_its_due_time(tmp_path, strobe, errors):
+    # the run reaches 5.45 periods (5.6 for the late DOUT to land in it); DOUT of the last read moves at 4.5 +
+    # strobe periods, just before or just after it is due at 5.4
+    case = cases.parse(LAST_READ)
+    code, figures = run(LAST_READ, macro_waves(case, strobe={4: strobe}, end=0.6 if errors else 0.45), tmp_path)
+    assert code == 0
+    assert figures["read_errors"] == errors and figures["errors"] == errors
+    assert figures["glitch_reads"] == 0 and figures["pred_errors"] == 0
+
+
+def test_last_read_wrong(tmp_path):
+    code, figures = run(LAST_READ, macro_waves(cases.parse(LAST_READ), wrong=(4, 1 << 6), end=0.45), tmp_path)
+    assert code == 0 and figures["read_errors"] == 1 and figures["errors"] == 1
+
+
+def test_run_ending_before_the_last_read_is_due_fails(tmp_path):
+    # the run ends at 5.35 periods, before the last read's DOUT is due at 5.4; DOUT itself is already right
+    case = cases.parse(LAST_READ)
+    waves = macro_waves(case, end=0.35)
+    with pytest.raises(check_reads.WaveError, match=r"read of cycle 4 .* due at 54\.0"):
+        check_reads.judge(case, waves, VDD)
+    code, figures = run(LAST_READ, waves, tmp_path)
+    assert code == 1 and not figures
 
 
 def test_glitch(tmp_path):

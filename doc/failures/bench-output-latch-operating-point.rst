@@ -21,5 +21,5 @@ the latches (DOUT 0x8080 in the power run's reset cycle), and none of them count
 glitch.
 
 Runs. image at ss in the CI run of commit ff95244 (waveforms read with
-tb/check_reads.py's functions, operating point from its log); image at ss after the
+tb/measure/check_reads.py's functions, operating point from its log); image at ss after the
 fix, signoff sim (its figures are in the README's table).

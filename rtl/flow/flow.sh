@@ -1,5 +1,7 @@
 #!/usr/bin/env bash
-# The predictor through the stock OpenROAD flow, its timing judged at each corner alone, and its figures
+# The predictor through the stock OpenROAD flow, then its timing judged at each corner alone, and its figures.
+# usage: flow.sh route   routes the generator into build/flow (the build runs it once, beside the tests)
+#        flow.sh judge   judges that run at both corners and prints the figures; it fails if there is no run
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
@@ -8,17 +10,28 @@ work=$PWD/build/flow
 design=ihp-sg13g2/predictor/base
 results=$work/results/$design
 
-# a fresh run folder, so that no report of an earlier run stands in
-rm -rf "$work"
-mkdir -p "$work/judge"
+case "${1:-}" in
+  route)
+    # a fresh run folder, so that no report of an earlier run stands in
+    rm -rf "$work"
+    mkdir -p "$work"
+    # synthesis to the final report, on one thread
+    if ! make -C "$flow_home" DESIGN_CONFIG="$PWD/rtl/flow/config.mk" WORK_HOME="$work" FLOW_HOME="$flow_home" \
+        finish > "$work/flow.log" 2>&1; then
+      tail -n 20 "$work/flow.log" >&2
+      echo "flow: the stock flow failed; its log is $work/flow.log" >&2
+      exit 1
+    fi
+    exit 0 ;;
+  judge) ;;
+  *) echo "usage: flow.sh route|judge" >&2; exit 2 ;;
+esac
 
-# synthesis to the final report, on one thread
-if ! make -C "$flow_home" DESIGN_CONFIG="$PWD/rtl/flow/config.mk" WORK_HOME="$work" FLOW_HOME="$flow_home" \
-    finish > "$work/flow.log" 2>&1; then
-  tail -n 20 "$work/flow.log" >&2
-  echo "flow: the stock flow failed; its log is $work/flow.log" >&2
-  exit 1
-fi
+for file in 6_final.odb 6_final.spef 6_final.v; do
+  [ -f "$results/$file" ] || { echo "flow: no routed run ($results/$file is missing): run make route" >&2; exit 1; }
+done
+rm -rf "$work/judge"
+mkdir -p "$work/judge"
 
 # each corner with its library alone, on the routed design and its extracted parasitics
 for corner in slow fast; do

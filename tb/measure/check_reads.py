@@ -8,6 +8,8 @@ It must hold clk, dout0..15 and pred0..7; rwl0..15 and pl0..15 too for the pred 
 Prints read_errors, glitch_reads, pred_errors, errors (their sum), pred_margin_ns where pred lines moved, and
 dout_first_ns and dout_last_ns, the earliest and latest time from the clock pin's rising edge to a DOUT bit
 crossing half supply in a read's cycle, where a DOUT bit moved.
+A read's DOUT is judged 0.9 of a clock period after its cycle's rising edge, and PRED 0.1 of a period before
+each rising edge after the first; a run that ends before a read's DOUT is due fails.
 With --held-pred the bench holds the core's PRED pins itself, so no predictor acts: the waveforms need no pred
 columns, and read_errors, glitch_reads and errors (their sum) are printed, without pred_errors.
 """
@@ -106,12 +108,15 @@ def judge(case, waves, vdd, held_pred=False):
         moves = [sum(start <= when < end for when in bit) for bit in dout_edges]
         if cycle.op == "read":
             dout_delays += [when - start for bit in dout_edges for when in bit if start <= when < end]
+            due = start + 0.9 * period
+            if due > time[-1]:
+                raise WaveError(f"the run ends at {time[-1] * 1e9:.4g} ns, before the read of cycle {index} is "
+                                f"judged: its DOUT is due at {due * 1e9:.4g} ns")
+            if bus(waves, time, "dout", 16, due, level) != expected.reads[index]:
+                read_errors += 1
         allowed = 1 if cycle.op == "read" else 0
         if max(moves) > allowed:
             glitch_reads += 1
-        if cycle.op == "read" and index + 1 < len(case.cycles):
-            if bus(waves, time, "dout", 16, before[index + 1], level) != expected.reads[index]:
-                read_errors += 1
         if not held_pred and index > 0 and bus(waves, time, "pred", 8, before[index], level) != expected.pred[index]:
             pred_errors += 1
     figures = {"read_errors": read_errors, "glitch_reads": glitch_reads}

@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 """Type out a case file as the input sources of a bench: one PWL source a macro input, behind an sg13g2_buf_2.
 
-usage: stimulus.py CASE OUT.inc [--pins core|macro|predictor] [--array INSTANCE] [--periphery INSTANCE]
+usage: stimulus.py CASE OUT.inc [--pins core|macro|predictor] [--array INSTANCE] [--periphery INSTANCE] [--pred]
+                  [--no-dout]
        stimulus.py --loads OUT.inc [--pins core|macro|predictor]
 
 The times are expressions of the deck's parameters tclk (period), thold (input hold after the rising edge) and
 tedge (the source's edge, before the buffer), so one include serves every corner. Cycle k is low from k*tclk and
 rises at (k+0.5)*tclk; its inputs are set at the previous rising edge plus thold. With --pins predictor it drives
 the predictor generator alone: RST_N, RE, WE and NSEL as on the macro, and DOUT as the macro would show it, each
-read's word from the rising edge of its cycle plus tdout (the deck's clock-to-DOUT time) until the next read's.
+read's word from the rising edge of its cycle plus tdout (the deck's clock-to-DOUT time) until the next read's;
+--no-dout leaves DOUT to the deck. With --pins core --pred it also drives the core's predictor pins P0 to P7 with the
+generator's PRED from the case's reference, each new value tpred after the falling edge that loads it.
 """
 
 import argparse
@@ -19,10 +22,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import cases  # noqa: E402
 
 
-def levels(case, pins):
+def levels(case, pins, pred=False, dout=True):
     """Each input's level (0 or 1) in each cycle."""
     if pins == "predictor":
-        return predictor_levels(case)
+        table = predictor_levels(case)
+        return table if dout else {name: values for name, values in table.items() if not name.startswith("DOUT")}
     table = {}
     for name in ["RE", "WE", *(f"A{bit}" for bit in range(4)), *(f"DIN{bit}" for bit in range(16))]:
         table[name] = []
@@ -44,6 +48,11 @@ def levels(case, pins):
             table["RST_N"].append(int(cycle.op != "reset"))
             for bit in range(3):
                 table[f"NSEL{bit}"].append(cycle.nsel >> bit & 1)
+    if pred:
+        # PRED before each cycle's rising edge, as the generator loads it on the falling edge before
+        expected = cases.reference(case).pred
+        for bit in range(8):
+            table[f"P{bit}"] = [value >> bit & 1 for value in expected]
     return table
 
 
@@ -115,11 +124,15 @@ def command_line(argv):
     return " ".join(["python3 tb/stimulus/stimulus.py", *argv, "OUT"])
 
 
-def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset", command=None, periphery=None):
+DELAYS = {"DOUT": "tdout", "P": "0.5*tclk+tpred"}
+
+
+def write(case, pins, source_name, array=None, reset_edge=False, card=".nodeset", command=None, periphery=None,
+          pred=False, dout=True):
     command = command or f"python3 tb/stimulus/stimulus.py {source_name}"
     lines = [f"* Typed out by `make stimulus` as `{command}`; do not edit. Input sources of {source_name}"]
-    for name, values in levels(case, pins).items():
-        delay = "tdout" if name.startswith("DOUT") else "thold"
+    for name, values in levels(case, pins, pred, dout).items():
+        delay = next((delay for prefix, delay in DELAYS.items() if name.rstrip("0123456789") == prefix), "thold")
         lines.append(f"vstim_{name.lower()} stim_{name.lower()} 0 pwl({pwl(values, reset_edge and name == 'RST_N', delay)})")
         lines.append(f"xbuf_{name.lower()} {name} stim_{name.lower()} vbench 0 sg13g2_buf_2")
     if case.preload and not array and pins != "predictor":
@@ -155,6 +168,8 @@ def main(argv=None):
                         " start from the case's dout and data_latch, as xdut")
     parser.add_argument("--ic-only", action="store_true", help="write only the initial cell states of --array")
     parser.add_argument("--card", choices=(".nodeset", ".ic"), default=".nodeset", help="how the cell states are set")
+    parser.add_argument("--pred", action="store_true", help="with --pins core, drive P0 to P7 with the reference's PRED")
+    parser.add_argument("--no-dout", action="store_true", help="with --pins predictor, leave DOUT to the deck")
     parser.add_argument("--reset-edge", action="store_true",
                         help="RST_N starts high and falls a tenth of a cycle in, for logic run through d_cosim, which"
                         " needs an edge; without it RST_N is low from the start, so that the gates' flip-flops are"
@@ -178,9 +193,13 @@ def main(argv=None):
                       f" on {args.array}\n")
             out.write("\n".join(preload(case, args.array, args.card) + (latches(case, args.periphery) if args.periphery else [])) + "\n")
         return
+    if args.pred and args.pins != "core":
+        parser.error("--pred goes with --pins core")
+    if args.no_dout and args.pins != "predictor":
+        parser.error("--no-dout goes with --pins predictor")
     with open(args.out, "w") as out:
         out.write(write(case, args.pins, os.path.basename(args.case), args.array, args.reset_edge, args.card, command,
-                        args.periphery))
+                        args.periphery, args.pred, not args.no_dout))
 
 
 if __name__ == "__main__":

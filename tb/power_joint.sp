@@ -1,15 +1,13 @@
-* power: the whole macro, predictor gates included, reading at 100 MHz with 50% correct prediction
-* The macro with its three rails apart: periphery, cell array and predictor, each from its own source at {vdd}.
+* power_joint: the whole macro in one deck, the generator's routed netlist included, on the power bench's stream
+* (N = 4, 100 MHz, 50% correct prediction). It is the reference for the power benches' two decks
+* (tb/run_power.py), whose sum must come within 2% of it; it runs outside CI (doc/failures/predictor-power.rst).
+* The macro with its three rails apart: periphery, cell array and generator, each from its own source at {vdd}.
 * Every input goes through sg13g2_buf_2 from a bench supply; each DOUT and PRED drives an sg13g2_inv_1 and 5 fF.
 * The 16 words are the cells' initial states (.ic, held through the operating point); the bench resets the
-* predictor (cycle 0) and reads (cycles 1 to 18). The power is the energy of the three rails over the 16 steady
-* read cycles 3 to 18, one whole predictor window at N = 4: each of the 16 words once in each of a read's
-* evaluation (cycles 3 to 18), its bitline recharge (in the low phase after it) and the predictor's add of it (on
-* the next rising edge), and the window's one PRED load (the falling edge that ends cycle 17). The bench measured
-* 19 cycles (2 to 20) before, three words twice and the load once in 19, in 23 cycles of run.
-* tb/check_reads.py judges the read data, DOUT glitches and PRED against the window average.
-* It prints core_uw (periphery and cell array), predictor_uw (the generator's own rail, which the gates-alone
-* bench measured before) and their sum, power_uw.
+* generator (cycle 0) and reads (cycles 1 to 18). The power is the energy of the three rails over cycles 3 to 18,
+* as in the two decks. tb/measure/check_reads.py judges the read data, DOUT glitches and PRED against the window
+* average. It prints core_uw (periphery and cell array), predictor_uw (the generator's own rail) and their sum,
+* power_uw.
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../cells/annpred.sp
@@ -25,7 +23,7 @@ vlogic vddp 0 {vdd}
 vbench vbench 0 {vdd}
 
 * inputs
-.include stimulus/power.inc
+.include stimulus/power_joint.inc
 vstim_clk stim_clk 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 xbuf_clk CLK stim_clk vbench 0 sg13g2_buf_2
 
@@ -66,14 +64,15 @@ xarray
 * The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
 * and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
 .option noopiter
-.tran 0.1n {(cycles+0.3)*tclk}
+* The run ends past the last read's DOUT, which the checker takes 0.9 of a period after its rising edge.
+.tran 0.1n {(cycles+0.45)*tclk}
 
-* energy of each rail over cycles 3 to 18
-.meas tran q_core integ i(vcore) from={3*tclk} to={19*tclk}
-.meas tran q_cell integ i(vcell) from={3*tclk} to={19*tclk}
-.meas tran q_logic integ i(vlogic) from={3*tclk} to={19*tclk}
-.meas tran core_uw param='-(q_core + q_cell) * vdd / (16 * tclk) * 1e6'
-.meas tran predictor_uw param='-q_logic * vdd / (16 * tclk) * 1e6'
+* energy of each rail over the measured cycles, 3 to the case's last
+.meas tran q_core integ i(vcore) from={3*tclk} to={cycles*tclk}
+.meas tran q_cell integ i(vcell) from={3*tclk} to={cycles*tclk}
+.meas tran q_logic integ i(vlogic) from={3*tclk} to={cycles*tclk}
+.meas tran core_uw param='-(q_core + q_cell) * vdd / ((cycles - 3) * tclk) * 1e6'
+.meas tran predictor_uw param='-q_logic * vdd / ((cycles - 3) * tclk) * 1e6'
 .meas tran power_uw param='core_uw + predictor_uw'
 
 .control
@@ -85,7 +84,7 @@ save v(clk)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata power.dat v(clk)
+wrdata power_joint.dat v(clk)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 + v(pred0) v(pred1) v(pred2) v(pred3) v(pred4) v(pred5) v(pred6) v(pred7)
