@@ -13,9 +13,10 @@
 .param tclk='vdd < 1.08 ? 20n : 10n'
 .param thold=0.5n
 .param tedge=50p
-* falling clock pin to PRED, about the routed generator's clock-to-output at tt; tb/run_power.py prints how far
-* the generator's own PRED edges land from these (pred_skew_ns)
-.param tpred=0.4n
+* falling clock pin to PRED, about the routed generator's clock-to-output at tt (its PRED edges came 0.45 ns after
+* those of tpred = 0.4 ns in a power_n0 run); tb/run_power.py prints how far the generator's own PRED edges land
+* from these (pred_skew_ns)
+.param tpred=0.85n
 
 * supplies
 vcore vdd 0 {vdd}

@@ -86,24 +86,77 @@ def extracted_paths(text, nodes, instance="xarray"):
     return pattern.sub(rename, text)
 
 
+INERT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def active_array(netlist, subckt="array"):
+    """A copy of the netlist beside it (NAME_active.spice) without the array's inert devices: the transistors inside
+    .subckt array whose drain, gate, source and bulk are all one net, as every dummy device of the drawn array is
+    (NMOS on VSS, PMOS on VDDC). Such a device holds no voltage across any of its terminals, so it carries no
+    current and no charge, and leaving it out changes no figure; the simulator still spent time evaluating it."""
+    try:
+        lines = netlist.read_text().split("\n")
+    except OSError as error:
+        raise ModelError(f"{netlist}: {error.strerror}") from None
+    cards, inside, found = [], False, False
+    for line in lines:
+        if line.startswith("+") and cards:
+            cards[-1].append(line)
+        else:
+            cards.append([line])
+    kept, dropped = [], 0
+    for card in cards:
+        words = " ".join([card[0]] + [line[1:] for line in card[1:]]).split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subckt:
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif (inside and keyword[:1] in ("x", "m") and len(words) > 5 and words[5].lower() in INERT_MODELS
+              and len({word.lower() for word in words[1:5]}) == 1):
+            dropped += 1
+            continue
+        kept += card
+    if not found:
+        raise ModelError(f"{netlist}: no .subckt {subckt}")
+    out = netlist.with_name(f"{netlist.stem}_active.spice")
+    out.write_text(f"* {netlist.name} without the {dropped} inert devices of its {subckt} (tb/run_model.py)\n"
+                   + "\n".join(kept))
+    return out
+
+
 def core_deck(bench, deck_path, netlist, header):
     """A deck that holds the whole extracted array at its top level: assembled as run_slice does, with its stimulus
     includes written in and its paths into the array renamed."""
     try:
-        assembled = run_slice.assemble(bench, deck_path, header.resolve(), netlist.resolve(), None)
+        assembled = run_slice.assemble(bench, deck_path, header.resolve(), active_array(netlist).resolve(), None)
     except run_slice.SliceError as error:
         raise ModelError(str(error)) from None
-    lines = []
-    for line in assembled.split("\n"):
+    return extracted_paths("\n".join(inlined(assembled.split("\n"), None)), array_nodes(netlist))
+
+
+def inlined(lines, folder, depth=0):
+    """The lines with each included .inc file that defines no subcircuit written in, and so on inside it; a relative
+    path in an included file is taken from that file's folder (folder None: the paths are already absolute)."""
+    if depth > 8:
+        raise ModelError("includes nested more than 8 deep")
+    out = []
+    for line in lines:
         words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
+        if len(words) == 2 and words[0].lower() in (".include", ".inc"):
             path = Path(words[1].strip("'\""))
-            if not run_slice.subcircuits(path) and path.suffix == ".inc":
-                lines.append(f"* {path.name}")
-                lines += path.read_text().split("\n")
-                continue
-        lines.append(line)
-    return extracted_paths("\n".join(lines), array_nodes(netlist))
+            if folder is not None and not path.is_absolute():
+                path = (folder / path).resolve()
+                line = f".include {path}"
+            if path.suffix == ".inc":
+                if not path.is_file():
+                    raise ModelError(f"no file {path}")
+                if not run_slice.subcircuits(path):
+                    out.append(f"* {path.name}")
+                    out += inlined(path.read_text().split("\n"), path.parent, depth + 1)
+                    continue
+        out.append(line)
+    return out
 
 
 def run_core(bench, folder, netlist, header):

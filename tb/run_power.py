@@ -53,6 +53,14 @@ def clock_edges(waves, vdd, cycles):
     return edges
 
 
+def measured_end(case, waves, vdd):
+    """The end of the measured cycles, in seconds: the case's cycle count times the clock period, as the decks'
+    measures take it (the first rising edge is half a period in)."""
+    edges = clock_edges(waves, vdd, len(case.cycles))
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    return len(case.cycles) * period
+
+
 def share_and_flips(case, core, generator, vdd, first=FIRST_MEASURED):
     """Over the reads of cycles first on: the share of DOUT bits equal to the PRED bit that their read met (PRED from
     the generator's waveform 0.1 period before the read's rising edge, DOUT from the core's 0.9 period after it),
@@ -78,16 +86,20 @@ def share_and_flips(case, core, generator, vdd, first=FIRST_MEASURED):
     return right / (16 * len(reads)), moved / len(reads)
 
 
-def pred_skew(core, generator, vdd):
+def pred_skew(core, generator, vdd, until):
     """The largest time, in seconds, between a PRED edge of the generator's deck and the same edge of the PRED that
-    the core's deck was given (p0 to p7); the two must move the same bits the same number of times."""
+    the core's deck was given (p0 to p7), over the edges before until (the measured cycles' end, in seconds): the two
+    must move the same bits the same number of times there. After it the generator may load a PRED that the case's
+    reference does not hold, since the reference stops at the case's last cycle."""
     worst = 0.0
     for bit in range(8):
-        given = check_reads.crossings(core["time"], check_reads.column(core, f"p{bit}"), vdd / 2)
-        made = check_reads.crossings(generator["time"], check_reads.column(generator, f"pred{bit}"), vdd / 2)
+        given = [when for when in check_reads.crossings(core["time"], check_reads.column(core, f"p{bit}"), vdd / 2)
+                 if when < until]
+        made = [when for when in check_reads.crossings(generator["time"], check_reads.column(generator, f"pred{bit}"),
+                                                        vdd / 2) if when < until]
         if len(given) != len(made):
             raise PowerError(f"PRED bit {bit} moves {len(made)} times in the generator's deck and {len(given)} times "
-                             "in the core's")
+                             "in the core's before the measured cycles end")
         worst = max([worst, *(abs(a - b) for a, b in zip(given, made))])
     return worst
 
@@ -155,6 +167,9 @@ def run_deck(name, template, bench, folder, netlist, header, edit=None):
         text = edit(text)
     try:
         measures = run_slice.simulate(name, folder, text, deck_path)
+        if edit:
+            # the measures that the edit added too
+            measures = run_slice.judge(text, (folder / f"{name}.log").read_text(errors="replace"))
     except run_slice.SliceError as error:
         raise PowerError(f"{name}: {error}") from None
     return {key: float(value) for key, value in measures.items()}
@@ -173,7 +188,14 @@ def grouped(text, bare=False):
     measures = [f".meas tran q_{group} integ i(vgroup_{group}) from={{3*tclk}} to={{cycles*tclk}}\n"
                 f".meas tran {group}_uw param='-q_{group} * vdd / ((cycles - 3) * tclk) * 1e6'" for group in GROUPS]
     groups = f".include {ROOT / 'build' / 'predictor' / 'predictor_groups.sp'}"
-    return text.replace("\n.tran ", "\n" + "\n".join([groups] + sources + measures) + "\n.tran ", 1)
+    text = text.replace("\n.tran ", "\n" + "\n".join([groups] + sources + measures) + "\n.tran ", 1)
+    # a deck that saves only some vectors must save the groups' currents too
+    save = re.compile(r"(?im)^(\+\s+i\(vlogic\))$")
+    if re.search(r"(?im)^save ", text):
+        if len(save.findall(text)) != 1:
+            raise PowerError("the generator's deck saves vectors but not i(vlogic) on a line of its own")
+        text = save.sub(lambda match: match[1] + "".join(f" i(vgroup_{group})" for group in GROUPS), text)
+    return text
 
 
 def read_waves(path):
@@ -206,7 +228,7 @@ def power_bench(bench, split=False):
            f"pred_errors = {preds['pred_errors']}",
            f"errors = {reads['read_errors'] + reads['glitch_reads'] + preds['pred_errors']}",
            f"correct_share = {share:.6g}", f"pred_flips_per_read = {flips:.6g}",
-           f"pred_skew_ns = {pred_skew(core, generator, vdd) * 1e9:.6g}",
+           f"pred_skew_ns = {pred_skew(core, generator, vdd, measured_end(case, core, vdd)) * 1e9:.6g}",
            f"core_share = {core_uw / (core_uw + predictor_uw):.6g}"]
     if split:
         for bare in (False, True):

@@ -65,14 +65,15 @@ def assemble(bench, deck_path, header, netlist, loads_path):
     return "\n".join(out) + "\n"
 
 
-def judge(deck, log):
-    """The deck's measures from ngspice's output, in the deck's order; any error or missing value raises."""
+def judge(deck, log, need_measures=True):
+    """The deck's measures from ngspice's output, in the deck's order; any error or missing value raises, and so does
+    a deck without a measure unless need_measures is false (a deck whose figures come from its waveforms)."""
     if problems := [line.strip() for line in log.split("\n") if ERROR.search(line)]:
         raise SliceError(f"ngspice: {problems[0]}" + (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
     if "Doing analysis at TEMP" not in log:
         raise SliceError("ngspice ran no analysis")
     names = [name.lower() for name in MEASURE.findall(deck)]
-    if not names:
+    if not names and need_measures:
         raise SliceError("the deck has no measure")
     _, _, results = log.partition("Measurements for")
     found = {}
@@ -92,7 +93,7 @@ def judge(deck, log):
     return values
 
 
-def simulate(bench, folder, deck, deck_path):
+def simulate(bench, folder, deck, deck_path, need_measures=True):
     """ngspice on an assembled deck in folder, as BENCH.sp with its log BENCH.log; the measures of deck_path."""
     run_deck = folder / f"{bench}.sp"
     run_deck.write_text(deck)
@@ -104,7 +105,7 @@ def simulate(bench, folder, deck, deck_path):
     if done.returncode != 0:
         raise SliceError(f"ngspice exited with {done.returncode}; see {log_path}")
     try:
-        return judge(deck_path.read_text(), text)
+        return judge(deck_path.read_text(), text, need_measures)
     except SliceError as error:
         raise SliceError(f"{error}; see {log_path}") from None
 

@@ -122,3 +122,56 @@ def test_replay_refuses_a_stream_it_cannot_count(tmp_path, ops):
                                 "T_BITLINE_NS", "T_SENSE_NS"), 1.0)
     with pytest.raises(run_model.ModelError):
         run_model.run_model(tmp_path, parameters, ops)
+
+
+def test_nested_includes_are_written_in_from_their_own_folder(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "inner.inc").write_text("vinner a 0 1\n")
+    (tmp_path / "sub" / "cells.sp").write_text(".subckt keep a b\n.ends\n")
+    (tmp_path / "outer.inc").write_text("vouter b 0 2\n.include sub/inner.inc\n.include sub/cells.sp\n")
+    lines = run_model.inlined([f".include {tmp_path / 'outer.inc'}", ".tran 1n 2n"], None)
+    assert "vouter b 0 2" in lines and "vinner a 0 1" in lines
+    assert f".include {tmp_path / 'sub' / 'cells.sp'}" in lines
+    assert lines[-1] == ".tran 1n 2n"
+
+
+def test_a_missing_nested_include_fails(tmp_path):
+    (tmp_path / "outer.inc").write_text(".include gone.inc\n")
+    with pytest.raises(run_model.ModelError, match="gone.inc"):
+        run_model.inlined([f".include {tmp_path / 'outer.inc'}"], None)
+
+
+ARRAY = """* extracted
+.subckt array RWL0 BL0 VDDC VSS
+XM1 BL0 RWL0 n1 VSS sg13_lv_nmos w=0.2u l=0.13u
+XMdummy_n VSS VSS VSS VSS sg13_lv_nmos w=0.2u
++ l=0.13u
+XMdummy_p VDDC VDDC VDDC VDDC sg13_lv_pmos w=0.15u l=1u
+XMtied VSS VSS VSS n1 sg13_lv_nmos w=0.2u l=0.13u
+C1 BL0 VSS 1f
+.ends
+.subckt other A VSS
+XMkeep VSS VSS VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+.ends
+"""
+
+
+def test_active_array_drops_only_the_arrays_inert_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ARRAY)
+    text = run_model.active_array(netlist).read_text()
+    assert text.startswith("* cells.spice without the 2 inert devices of its array")
+    assert "XMdummy_n" not in text and "+ l=0.13u" not in text
+    assert "XMdummy_p" not in text
+    for kept in ("XM1 BL0", "XMtied VSS VSS VSS n1", "C1 BL0 VSS 1f", "XMkeep VSS VSS VSS VSS"):
+        assert kept in text
+    assert (tmp_path / "cells_active.spice").is_file()
+
+
+def test_active_array_needs_the_array(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(ARRAY.replace("subckt array", "subckt arrays"))
+    with pytest.raises(run_model.ModelError, match="no .subckt array"):
+        run_model.active_array(netlist)
+    with pytest.raises(run_model.ModelError, match="gone.spice"):
+        run_model.active_array(tmp_path / "gone.spice")

@@ -124,18 +124,39 @@ def pred_decks(given, made):
 ])
 def test_pred_skew_is_the_worst_edge(made):
     core, generator = pred_decks({0: [10, 30], 5: [20]}, made)
-    assert run_power.pred_skew(core, generator, VDD) == pytest.approx(0.5e-9, abs=1e-13)
+    assert run_power.pred_skew(core, generator, VDD, 40e-9) == pytest.approx(0.5e-9, abs=1e-13)
 
 
 def test_pred_skew_of_the_same_edges_is_zero():
     core, generator = pred_decks({0: [10, 30], 7: [20]}, {0: [10, 30], 7: [20]})
-    assert run_power.pred_skew(core, generator, VDD) == pytest.approx(0.0, abs=1e-13)
+    assert run_power.pred_skew(core, generator, VDD, 40e-9) == pytest.approx(0.0, abs=1e-13)
 
 
 def test_pred_skew_fails_on_other_edges():
     core, generator = pred_decks({0: [10, 30]}, {0: [10, 30], 2: [15]})
-    with pytest.raises(run_power.PowerError, match="PRED bit 2 moves 1 times in the generator's deck and 0 times"):
-        run_power.pred_skew(core, generator, VDD)
+    with pytest.raises(run_power.PowerError, match="PRED bit 2 moves 1 times in the generator's deck and 0 times in the core's before"):
+        run_power.pred_skew(core, generator, VDD, 40e-9)
+
+
+def test_pred_skew_ignores_edges_after_the_measured_cycles():
+    core, generator = pred_decks({0: [10, 30]}, {0: [10.5, 30, 41], 2: [42]})
+    assert run_power.pred_skew(core, generator, VDD, 40e-9) == pytest.approx(0.5e-9, abs=1e-13)
+    with pytest.raises(run_power.PowerError, match="PRED bit 0 moves 3 times"):
+        run_power.pred_skew(core, generator, VDD, 45e-9)
+
+
+def test_measured_end_is_the_cycle_count_times_the_period():
+    case = cases.parse("preload 0 0\nreset\nread 0\nread 0\nidle\n")
+    assert len(case.cycles) == 4
+    waves = {"time": times(7), "clk": clock(times(7), 6)}
+    assert run_power.measured_end(case, waves, VDD) == pytest.approx(4 * PERIOD, rel=1e-3)
+
+
+def test_measured_end_fails_with_too_few_clock_edges():
+    case = cases.parse("preload 0 0\nreset\nread 0\nread 0\nidle\n")
+    waves = {"time": times(7), "clk": clock(times(7), 3)}
+    with pytest.raises(run_power.PowerError, match="3 rising clock edges"):
+        run_power.measured_end(case, waves, VDD)
 
 
 def polyline_miss(time, values, kept):
@@ -247,6 +268,18 @@ def test_grouped_finds_the_instance_of_the_bench():
     assert "predictor_groups" in run_power.grouped(text)
 
 
+def test_grouped_saves_the_groups_currents_where_the_deck_saves_vectors():
+    deck = DECK.replace(".end\n", ".control\nsave v(clk)\n+ i(vlogic)\nrun\n.endc\n.end\n")
+    lines = run_power.grouped(deck).split("\n")
+    assert "+ i(vlogic) " + " ".join(f"i(vgroup_{group})" for group in run_power.GROUPS) in lines
+
+
+def test_grouped_fails_where_the_deck_saves_no_rail_current():
+    deck = DECK.replace(".end\n", ".control\nsave v(clk)\nrun\n.endc\n.end\n")
+    with pytest.raises(run_power.PowerError, match="saves vectors but not i"):
+        run_power.grouped(deck)
+
+
 @pytest.mark.parametrize("deck", [DECK.replace(" vddp 0 predictor", " vdd 0 predictor"),
                                   DECK.replace(INSTANCE, INSTANCE + INSTANCE.replace("xdut", "xdut2"))])
 def test_grouped_needs_one_instance_on_vddp(deck):
@@ -347,3 +380,37 @@ def test_main_fails_without_a_supply(tmp_path, monkeypatch, capsys, no_simulator
 def test_main_knows_its_benches():
     with pytest.raises(SystemExit):
         run_power.main(["power_n9"])
+
+
+GROUP_LOG = """
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+
+  Measurements for Transient Analysis
+
+q_logic             =  -1.00000e-12
+predictor_uw        =   1.50000e+01
+q_clock             =  -2.00000e-12
+clock_uw            =   3.00000e+01
+"""
+
+
+def test_run_deck_reads_the_measures_that_an_edit_adds(decks, monkeypatch):
+    tb, folder = decks
+    (tb / "power_predictor.sp").write_text(TEMPLATE + ".meas tran q_logic integ i(vlogic)\n"
+                                           ".meas tran predictor_uw param='-q_logic'\n")
+    monkeypatch.setattr(run_model, "core_deck", lambda name, path, netlist, header: path.read_text())
+
+    def simulate(name, where, text, deck_path):
+        (where / f"{name}.log").write_text(GROUP_LOG)
+        return run_slice.judge(deck_path.read_text(), GROUP_LOG)
+
+    monkeypatch.setattr(run_slice, "simulate", simulate)
+    plain = run_power.run_deck("power_predictor", tb / "power_predictor.sp", "power_n0", folder, None, None)
+    assert plain == {"q_logic": -1e-12, "predictor_uw": 15.0}
+    edited = run_power.run_deck("power_groups", tb / "power_predictor.sp", "power_n0", folder, None, None,
+                                lambda text: text + ".meas tran q_clock integ i(vgroup_clock)\n"
+                                                    ".meas tran clock_uw param='-q_clock'\n")
+    assert edited["clock_uw"] == 30.0 and edited["predictor_uw"] == 15.0
+    with pytest.raises(run_power.PowerError, match="the measure reg_uw has no value"):
+        run_power.run_deck("power_groups", tb / "power_predictor.sp", "power_n0", folder, None, None,
+                           lambda text: text + ".meas tran reg_uw param='1'\n")

@@ -171,3 +171,13 @@ def test_judge():
 def test_judge_fails(log, reason):
     with pytest.raises(run_slice.SliceError, match=reason):
         run_slice.judge(MEASURED, log)
+
+
+def test_judge_of_a_deck_without_measures():
+    with pytest.raises(run_slice.SliceError, match="the deck has no measure"):
+        run_slice.judge(".tran 1n 10n\n", LOG)
+    assert run_slice.judge(".tran 1n 10n\n", LOG, need_measures=False) == {}
+    with pytest.raises(run_slice.SliceError, match="no analysis"):
+        run_slice.judge(".tran 1n 10n\n", LOG.replace("Doing analysis", "Skipping"), need_measures=False)
+    with pytest.raises(run_slice.SliceError, match="ngspice: Error"):
+        run_slice.judge(".tran 1n 10n\n", LOG + "Error: no such vector a\n", need_measures=False)

@@ -180,16 +180,23 @@ The main job, the image bench at the typical corner:
 
 The tests (the read checker, the SNM measure, the stimulus and array generators, the benches' wiring of the array,
 the kit-rule measure, the column slices' load reader and runner, the model, its benches' error and replay and the
-sweep's reader, the model's delay decks' measures, the flow's report reader, and the predictor's Icarus benches
-around the model); they also draw the array's GDS:
+sweep's reader, the model's delay decks' measures, the flow's report reader, the extraction reader and the routed
+netlist's typing-out, the power benches' runner and streams, the image bench's assembly, and the predictor's Icarus
+benches around the model); they also draw the array's GDS, and need no routed generator:
 
     make setup test
 
 `bash .ci/run` does what CI does: it builds everything from source, runs the tests, prints signoff/pending and
 runs `signoff run` on each configuration in signoff/, the drawn array's (signoff/annpred_array.toml) first.
 `make logic` runs the predictor's two Icarus benches (its self-checking bench around the model, and the reset
-test). `make flow` takes the predictor through the kit's stock OpenROAD flow and judges its slack at the slow and
-fast corners (rtl/flow/). `make sweep` runs the model's parameter decks at four supplies and the model on synthetic
+test). `make route` takes the predictor through the kit's stock OpenROAD flow once (rtl/flow/flow.sh route, into
+build/flow/), and `make predictor` types its routed netlist out as SPICE in build/predictor/: the generator as one
+subcircuit with each routed net's extracted capacitance on that net (predictor.sp), the same cells on five rails by
+group for the power split (predictor_groups.sp), the generator's DOUT input stage with its wire as the core's DOUT
+load (predictor_dout_load.sp), and the netlist's counts (netlist_stats.txt). Every bench that holds the generator's
+gates simulates that netlist. `make flow` judges the routed run's slack at the slow and fast corners and does not
+route again (rtl/flow/). `make cases` types the power benches' streams out from the generator's reference
+(tests/cases/power_streams.py). `make sweep` runs the model's parameter decks at four supplies and the model on synthetic
 streams, outside CI, and types out doc/model_sweep.md (doc/model.rst describes the model and its benches).
 `make layout` draws the array into build/layout/array.gds and `make pictures` renders doc/layout_array.png and
 doc/layout_bitcell.png from it; `make kit_rules` measures LU.b and the wide-line spacing on it. `make crossings` runs each block's shortest bench once at the crossings of the supply and temperature ranges
@@ -249,7 +256,7 @@ goes into evaluating every transistor at each Newton iteration, and neither can 
 |---|---|
 | cells/ | one block a file, hand-written SPICE; core.sp and annpred.sp join them, each also without its array (annpred_periphery, annpred_open); array.sp is typed out by cells/array.py; wires.sp holds the estimated wire loads outside the drawn array |
 | layout/ | the array's drawing script (array.py, which writes build/layout/array.gds) and the project's own measure of the kit's rules LU.b and the wide-line spacing (kit_rules.py) |
-| rtl/ | the predictor generator, its synthesis script and the script that types its gates out as SPICE; rtl/flow/ the stock OpenROAD flow's settings, constraints, timing judge and report reader |
+| rtl/ | the predictor generator, the reader of the flow's extraction (spef.py) and the script that types the flow's routed netlist out as SPICE with each net's extracted capacitance (routed_to_spice.py); rtl/flow/ the stock OpenROAD flow's settings, constraints, timing judge and report reader |
 | model/ | the real-number model of the core (annpred_model.sv), its replay bench for the model's comparison, and the sweep (sweep_tb.sv, sweep.py, sweep_table.py) |
 | tb/ | benches (ngspice decks) and the RTL testbenches; tb/model/ the model's block decks and its core decks, run by tb/run_model.py; a bench that sets or probes cell states holds the array at its top level beside the rest, so that an extracted array's inner nets can be named |
 | tb/stimulus/ | the benches' input sources, output loads and preloads, typed out from tests/cases by stimulus.py beside them |
