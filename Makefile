@@ -54,8 +54,11 @@ stimulus:
 	$(STIM) tests/cases/energy.case $(STIM_DIR)/energy.inc --pins core --array xarray --card .ic --periphery xdut
 	$(STIM) tests/cases/model_fixed.case $(STIM_DIR)/model_fixed.inc --pins core --array xarray --card .ic --periphery xdut
 	$(STIM) tests/cases/model_stream.case $(STIM_DIR)/model_stream.inc --pins core --array xarray --card .ic --periphery xdut
-	$(STIM) tests/cases/predictor_gates_n1.case $(STIM_DIR)/predictor_gates_n1.inc --pins predictor
-	$(STIM) tests/cases/predictor_gates_n0.case $(STIM_DIR)/predictor_gates_n0.inc --pins predictor
+	$(STIM) tests/cases/predictor_gates_r0.case $(STIM_DIR)/predictor_gates_r0.inc --pins predictor
+	$(STIM) tests/cases/predictor_gates_r2.case $(STIM_DIR)/predictor_gates_r2.inc --pins predictor
+	$(STIM) tests/cases/predictor_gates_r6.case $(STIM_DIR)/predictor_gates_r6.inc --pins predictor
+	$(STIM) tests/cases/predictor_gates_r10.case $(STIM_DIR)/predictor_gates_r10.inc --pins predictor
+	$(STIM) tests/cases/predictor_gates_r14.case $(STIM_DIR)/predictor_gates_r14.inc --pins predictor
 	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_array0.inc --ic-only --array xarray0
 	$(STIM) tests/cases/leakage_ones.case $(STIM_DIR)/leakage_array1.inc --ic-only --array xarray1
 	$(STIM) tests/cases/leakage_zeros.case $(STIM_DIR)/leakage_core0.inc --ic-only --array xarray0 --card .ic --periphery xperiphery0
@@ -128,7 +131,7 @@ sweep: predictor layout
 # no single sample), plus 20 at ff 0.9 V 85 C. Every run goes on after a failed one; the list of failed runs comes last.
 CROSS_OUT     ?= $(BUILD)/crossings
 CROSS_POINTS  ?= ss:0.9:0 ff:0.9:85 ss:0.9:85 ff:1.32:0
-CROSS_BENCHES ?= predictor_gates_n1 predictor_gates_n0 snm leakage write_release column_mc
+CROSS_BENCHES ?= predictor_gates_r0 predictor_gates_r2 predictor_gates_r6 predictor_gates_r10 predictor_gates_r14 snm leakage write_release column_mc
 CROSS_JOBS    ?= 2
 crossings: predictor layout
 	@failed=""; \

@@ -1,8 +1,7 @@
 * The predictor generator's gate netlist on its own supply vddp, as in the macro: CLK through sg13g2_buf_2 from the
 * bench supply, and each PRED bit loaded by the two pred line buffers that it drives in the macro (on the bench
 * supply, their lines left open) and by the pin's next stage (stimulus/predictor_loads.inc).
-* Used by tb/predictor_gates_n1.sp and tb/predictor_gates_n0.sp (whose run is predictor_gates_run.inc) and by
-* tb/power_predictor.sp.
+* Used by tb/predictor_gates.sp and tb/power_predictor.sp.
 vstim_clk stim_clk 0 pulse(0 {vdd} {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 xbuf_clk CLK stim_clk vbench 0 sg13g2_buf_2
 

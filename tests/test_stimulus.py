@@ -70,7 +70,7 @@ def test_committed_includes_are_what_the_generator_types(tmp_path):
                             text=True)
     assert result.returncode == 0, result.stderr
     made = sorted(os.listdir(tmp_path))
-    assert len(made) == 19
+    assert len(made) == 22
     for name in made:
         with open(tmp_path / name) as new, open(os.path.join(ROOT, "tb", "stimulus", name)) as old:
             assert new.read() == old.read(), name

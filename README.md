@@ -181,7 +181,7 @@ The main job, the image bench at the typical corner:
 The tests (the read checker, the SNM measure, the stimulus and array generators, the benches' wiring of the array,
 the kit-rule measure, the column slices' load reader and runner, the model, its benches' error and replay and the
 sweep's reader, the model's delay decks' measures, the flow's report reader, the extraction reader and the routed
-netlist's typing-out, the power benches' runner and streams, the image bench's assembly, and the predictor's Icarus
+netlist's typing-out, the power benches' runner and streams, the assembly of the benches judged by their reads, and the predictor's Icarus
 benches around the model); they also draw the array's GDS, and need no routed generator:
 
     make setup test
