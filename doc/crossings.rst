@@ -35,8 +35,8 @@ for example::
 
 It goes on after a failed run and lists the failed runs at the end. The folder and the cores can be set with
 ``CROSS_OUT`` and ``CROSS_JOBS``, the benches with ``CROSS_BENCHES``. The runs below were made with
-``CROSS_OUT=build/helperC/crossings CROSS_JOBS=1``, so each run's folder is
-``build/helperC/crossings/BENCH/POINT``. The bitcell's SNM rows name 100 samples, and snm runs 20 samples a point
+``CROSS_JOBS=1`` and ``CROSS_OUT`` set to a folder of their own under build/, each run in its folder's
+``BENCH/POINT``. The bitcell's SNM rows name 100 samples, and snm runs 20 samples a point
 here to keep the runs short. column_mc runs two mismatch samples a point, plus 20 samples at ff 0.9 V 85 C.
 
 =============================================== ======================= ==================================================
@@ -57,7 +57,7 @@ Write release
 -------------
 
 Control, decoder, one write driver and three cells, writing rows 3, 4 and 5 in turn (``make crossings
-CROSS_BENCHES="write_release leakage snm" CROSS_JOBS=1 CROSS_OUT=build/helperC/crossings``, 2026-12-24,
+CROSS_BENCHES="write_release leakage snm" CROSS_JOBS=1`` with that folder, 2026-12-24,
 schematic). Below 1.08 V the bench clocks at 50 MHz, at 1.32 V at 100 MHz. CPU is ngspice's total analysis time.
 
 ============== ============ ============== ================= ============ ======= =======
@@ -111,6 +111,9 @@ its two halves: predictor_gates_n1 (rows 0 to 7 at N = 1, after one write) and p
 N = 1, then NSEL 0 and rows 8 to 15), one `signoff sim` a half and point, all eight side by side on one core each
 (the commands of ``make crossings`` for the two benches; 2026-12-25, commit 421a5ed, schematic, run folders
 ``build/crossings/BENCH/POINT``). The time is the wall time of the run, from its deck's and log's file times.
+These runs were on the synth netlist of the third design. The benches are now five pieces on the fourth design's
+routed netlist (predictor_gates_r0 to _r14, which ``make crossings`` names), and they have not been run at the
+crossings.
 
 ============== ===== =========== =========== ============ ===== ========
 Point          Half  pred_errors read_errors glitch_reads Row   Time (s)
@@ -126,8 +129,8 @@ ff 1.32 V 0 C  n0    0           0           0            met   298
 ============== ===== =========== =========== ============ ===== ========
 
 Before the split the whole image case (35 cycles) ran at the same points, with the same result: no PRED error, no
-wrong read and no glitch at any point (``make crossings CROSS_BENCHES=predictor_gates CROSS_JOBS=1
-CROSS_OUT=build/helperC/crossings``, 2026-12-24, schematic; 742 to 843 s a run).
+wrong read and no glitch at any point (``make crossings CROSS_BENCHES=predictor_gates
+CROSS_JOBS=1`` with that folder, 2026-12-24, schematic; 742 to 843 s a run).
 
 Column slice (column_mc)
 ------------------------

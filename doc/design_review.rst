@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, and again when a second set of cases came in. Each row gives
 the failing case in short, its severity, what the design does about it, and the test or run that covers it with
 its latest result. "CI run" is the CI run of commit afdafb3 (see the README's results); the CI run of commit 373ae21
-gave the same figures for every row that it had. The array is drawn and
+gave the same figures for every row that it had. Rows R1, R4, R11, R17, R18, R22, case 3, case 5 and the fourth
+round's rows give the runs of 2026-12-25 on the generator's fourth design, which they name: `signoff sim` runs at
+one corner and the CI run of commit 3b81b1c. The array is drawn and
 extracted there: every bench that holds the array simulates its extraction with the periphery as schematic, and
 the column slices take the extracted line loads.
 
@@ -26,11 +28,13 @@ First review
      - serious
      - Sum starting at 2^N (no rounding adder), clock gates on the sum and count (read flag), PRED (window end)
        and NSEL (window start), read enable on the predecoders only, self-timed RWL.
-     - The power bench prints power_uw, core_uw and predictor_uw (the generator's own supply inside the macro)
-       apart at N = 4 with a fixed 50% stream, over one whole window of 16 reads. CI run, tt, extracted array:
-       273.9 uW, of which the core 94.5 uW and the generator 179.4 uW, with no read, glitch or PRED error (function_typical met). The power row is missed and
-       pending, and the generator takes twice its 85 uW budget; three attempts at the generator are recorded in
-       doc/failures/predictor-power.rst.
+     - power (N = 4, one whole window of 16 reads) and power_n0 (N = 0, 8 measured reads) print power_uw, core_uw
+       and predictor_uw, the generator being the stock flow's routed netlist with its extracted wire, on streams of
+       distinct words with 50% correct prediction. signoff sim of power_split and power_n0_split, tt, extracted
+       array: 328.9 uW at N = 4 (core 99.6 uW, generator 229.3 uW) and 267.1 uW at N = 0 (core 115.7 uW, generator
+       151.4 uW), with no read, glitch or PRED error. Both power rows are missed and pending; four attempts at the
+       generator, the split of its energy and a floor analysis (about 120 uW for the generator and 91 uW for the
+       core at N = 4 in this kit) are recorded in doc/failures/predictor-power.rst.
    * - R2
      - A transparent output latch shows pred first and the stored bit later, so DOUT glitches and a first-crossing
        access time reads far too short.
@@ -59,8 +63,9 @@ First review
      - serious
      - DOUT is added on the rising edge after the read; the flow's input delay on DOUT is the measured access.
      - image and power compare PRED before every rising edge with the window average computed from the data;
-       the logic bench does the same on the RTL for N = 0 to 7 (failures = 0), and predictor_gates_n1 and predictor_gates_n0 on the gate
-       netlist at ss (0 errors). CI run: no PRED error in image at any of the five corners, nor in power at tt.
+       the logic bench does the same on the RTL for N = 0 to 7 (failures = 0), and the five predictor_gates pieces
+       on the routed gate netlist at ss (0 errors each, CI run of commit 3b81b1c). CI run: no PRED error in image at
+       any of the five corners, nor in power at tt; power_n0 none either (CI run of commit 3b81b1c).
    * - R5
      - A new PRED reaching the pred lines while a read wordline is high discharges a correct column.
      - minor
@@ -131,8 +136,10 @@ Second review
      - PRED is checked against the window average in image and power; the image reads run at N = 1 and N = 0,
        so PRED moves during the run.
      - image and power count pred_errors. The image bench runs the predictor's RTL through d_cosim, so the
-       gate netlist runs alone in predictor_gates_n1 and predictor_gates_n0 on the image case's reads, with PRED checked against the window
-       average at ss (0.9 V, 0 C, the gates at their slowest; not run at the other corners), and inside the power bench at tt.
+       gate netlist, now the flow's routed netlist with its wire, runs alone in five pieces on the image case's
+       reads, each from a reset (predictor_gates_r0, _r2, _r6, _r10 and _r14), with PRED checked against the
+       window average at ss (0.9 V, 0 C, the gates at their slowest; not run at the other corners), and in power
+       and power_n0 at tt. signoff sim at ss, 2026-12-25: 0 errors in _r0 and _r6; the CI run gives all five.
    * - 4
      - The adder does not have a whole cycle; a flow constrained with DOUT at the clock edge reports false slack.
      - serious
@@ -141,14 +148,18 @@ Second review
      - DOUT's input delay is 6.04 ns for setup, the latest clock-to-DOUT crossing at ss and 0.9 V (image bench,
        CI run; the access bench gave 5.98 ns), and 1.40 ns for hold, the earliest at ff and 1.32 V (image bench,
        CI run; the image bench prints both as dout_last_ns and dout_first_ns). The stock flow's run in the CI
-       run routed with no violation; the worst setup
-       slack is 0.975 ns and the worst hold slack 0.110 ns over the slow and fast libraries, each alone with a 5%
-       derate (flow_routing, flow_setup and flow_hold met). The worst setup path starts at RE, not at DOUT.
+       run routed with no violation. On the fourth design (`make route` and `make flow`, 2026-12-25) the worst setup
+       slack is 0.593 ns (slow; 0.826 ns fast) and the worst hold slack 0.176 ns (fast; 0.243 ns slow), each
+       library alone with a 5% derate (flow_routing, flow_setup and flow_hold met); the worst setup path starts at RE
+       through a hold delay, not at DOUT. DOUT's input delay is the largest value measured, with no stated margin
+       over it (fourth round, minor findings): not changed yet.
    * - 5
      - Power is judged only at N = 4; at N = 0 the PRED and NSEL registers are clocked every read.
      - serious
-     - The PRED register is clocked only at a window end and NSEL only at a window start.
-     - Not built yet: a power run at N = 0 is pending.
+     - The PRED register is clocked only at a window end, and NSEL's register only when NSEL has changed at a
+       window start (fourth design).
+     - power_n0 at N = 0, a locked row beside power (R25): 267.1 uW, of which the PRED and NSEL registers 22.9 uW
+       (signoff sim of power_n0_split, tt); pending.
 
 Review of the first cut (R9 to R17)
 -----------------------------------
@@ -174,7 +185,7 @@ them. "CI run" below is the CI run named in the README's results.
        the selected row's decoder path, the 15 unselected wordlines of each kind as one node); access and energy
        preload their words and the output latches, access reads twice and energy twice of each kind;
        leakage_core preloads its states and runs 15 ns idle; predictor_power is folded into power;
-       predictor_gates runs in two halves side by side. A larger time step was measured and not taken: on the
+       predictor_gates runs in pieces side by side (two halves, and five pieces since the generator is routed). A larger time step was measured and not taken: on the
        deck of column_mc's sample 2 at ss (copied from a `signoff sim` run folder and run by ngspice outside signoff,
        2026-12-24, schematic), a maximum step of 0.5 ns in place of the 0.1 ns that the print step sets took 27%
        less CPU but moved the miss margin by 7.8 mV and the hit margin by 11.5 mV.
@@ -199,7 +210,9 @@ them. "CI run" below is the CI run named in the README's results.
      - Power at N = 0 was never budgeted and may not fit.
      - serious
      - A power run of its own at N = 0, the worse of the two judged.
-     - Not built yet (pending power_n0).
+     - power_n0, a locked row at the power row's limit, on a stream built from the generator's reference that moves
+       PRED by 2 bits a read: 267.1 uW (signoff sim of power_n0_split, tt); the macro's power is the worse, 328.9 uW
+       at N = 4. Both pending.
    * - R12
      - Stopping the read bitline swing nearer the trip breaks the mismatch margin (49 mV at ss in the first cut).
      - serious
@@ -252,7 +265,9 @@ them. "CI run" below is the CI run named in the README's results.
      - The power table's first-cut column took the generator's figure from its own bench.
      - minor
      - The figure is the generator's share inside the macro; the power bench prints it beside the core's.
-     - power prints core_uw and predictor_uw. CI run at tt, extracted array: 273.9 uW, of which the core 94.5 uW and the generator 179.4 uW.
+     - power and power_n0 print core_uw, predictor_uw and core_share. signoff sim at tt, extracted array, the
+       generator routed: at N = 4 the core 99.6 uW and the generator 229.3 uW (core share 0.303); at N = 0 115.7
+       and 151.4 uW (0.433).
 
 Review of the work plan after the first landing (R18 to R22)
 ------------------------------------------------------------
@@ -274,8 +289,9 @@ scheduling; nothing was simulated in that review.
      - serious
      - The locked rows stand longest run first; power at N = 0 is to be a short bench of its own beside the
        locked power row at N = 4; no single run may exceed 15 minutes.
-     - The README's bench table and the CI runs' minutes (44.9 and 42.9 minutes on 8 cores). Power at N = 0 is not built
-       yet (pending power_n0); image and power still exceed the 15-minute cap for one run (pending run_time).
+     - The README's bench table and the CI runs' minutes: 43.6 in the CI run of commit 3b81b1c. power_n0 is a locked
+       bench of its own that starts at once, 963 s at tt; power takes 1,567 s, and image and power still exceed the
+       15-minute cap for one run (pending run_time).
    * - R19
      - A model bench that reruns the core's 50% stream at five corners costs about 5,400 s of CPU.
      - serious
@@ -303,6 +319,119 @@ scheduling; nothing was simulated in that review.
      - A power stream at N = 0 built against the previous read runs at an unknown correct-prediction rate: at
        N = 0 read k + 2 is predicted from read k.
      - serious
-     - The N = 0 stream is to be built from the project's reference model of the generator, and each power bench
-       is to print its share of correctly predicted bits, held by a row.
-     - Not built yet (pending power_n0).
+     - The N = 0 stream is built from the project's reference model of the generator (tests/cases/power_streams.py,
+       with the logic bench's reference in tb/measure/cases.py), and each power bench prints its share of correctly
+       predicted bits, held by a row.
+     - power_share and power_n0_share: 0.5 at both N (signoff sim of power_split and power_n0_split, tt);
+       tests/test_power_streams.py checks both streams against the reference.
+
+Fourth round: the work plan after the drawn array, the model and the flow (R23 to R28)
+-------------------------------------------------------------------------------------
+
+The landed project at commit 6cba501 was reviewed by reading its netlists, benches, the flow's output and a
+clean-clone CI run, and one reviewer read the specification, the plan and the project. "signoff sim" below is a
+run at one corner on 2026-12-25 on the fourth design; "CI run" here is the CI run of commit 3b81b1c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test and latest result
+   * - R23
+     - The generator's power came from a netlist that the flow does not build (263 cells from a synthesis script
+       of the project's own, against the 445 cells that the flow placed and routed, with a clock tree, port
+       buffers, placement buffers, hold delays and 1.17 pF of wire).
+     - serious
+     - `make route` takes the generator through the stock flow once, beside the tests; rtl/routed_to_spice.py
+       types the flow's 6_final.v out as SPICE with each routed net's total from 6_final.spef as one capacitor
+       (rtl/spef.py reads it); every bench that holds the generator's gates simulates it, and the synthesis
+       script is gone.
+     - tests/test_spef.py (a net with a known total, a net missing from the extraction, garbled and truncated
+       files, units from the header) and tests/test_routed_to_spice.py. The netlists' counts, the power on each and
+       the split of the generator's energy are in doc/failures/predictor-power.rst: on the third design the
+       routed netlist draws 307.9 uW at N = 4 where the synth netlist drew 179.4 uW.
+   * - R24
+     - No run shows the long benches converged.
+     - serious
+     - Each long bench to be compared with a reference at half its step and reltol 1e-5 at its worst corner.
+     - Not built yet (pending simulation_accuracy). One trial: predictor_gates on the image case's first eight
+       reads at ss gave 0 PRED errors both at CI's setting and at the reference's, which took 1,185 s against
+       434 s; a 0.5 ns maximum step, tried on the same deck to save time, took 513 s and was not taken.
+   * - R25
+     - Power at N = 0 as a project row could neither start early nor stand as the macro's figure, and a 50% stream
+       at N = 0 could hold PRED still.
+     - serious
+     - The lock holds power_n0 beside power at the same limit, copied unchanged; the N = 0 stream is typed out
+       from the generator's reference so that PRED moves 2 bits a read; each power bench prints its share and its
+       PRED flips a read, held by project rows.
+     - signoff sim of power_n0_split, tt: 267.1 uW, share 0.5, 2 flips a read, 0 errors; power_split: 328.9 uW,
+       share 0.5, 0.3125 flips a read (the window's load moves PRED from 128 to 114). Both power rows pending.
+   * - R26
+     - The routed netlist breaks CI's time unless something pays for it.
+     - serious
+     - Power and power_n0 run the core and the generator as two decks on one stream (tb/run_power.py), each
+       loaded by the other's real input stage; the flow routes beside the tests and signoff's flow bench only
+       judges that run (under a second); the benches that hold the extracted array leave out its 780 inert dummy
+       devices (all four terminals on one rail), which changes no figure; predictor_gates runs in five pieces from a
+       reset instead of two long halves, so that the project rows' runs at the end of CI are short.
+     - The joint deck (power_joint, outside CI, 2,174 s of CPU) gave 327.96 uW at N = 4 and the two decks 328.91 uW,
+       0.29% over (doc/failures/predictor-power.rst). Image at tt gave the same waveforms to the last digit with
+       and without the dummy devices, in 1,263 s against 1,414 s; the power_n0 core deck gave 115.581 uW both
+       ways in 635 s against 721 s. CI run: 43.6 minutes on 8 cores, within the 45 allowed (power 1,567 s,
+       power_n0 963 s, the predictor_gates pieces 159 to 242 s, image 1,332 to 1,452 s a corner).
+   * - R27
+     - The datasheet asked for curves that no run makes.
+     - serious
+     - Each curve to come from the run that made it.
+     - Not built yet (pending datasheet).
+   * - R28
+     - The read checker never judged a read in a case's last cycle.
+     - serious
+     - tb/measure/check_reads.py judges every read at 0.9 period after its rising edge, or fails when the
+       waveform ends before that; every bench runs far enough for its last read.
+     - tests/test_check_reads.py: a case ending in a read with its DOUT right (0 errors), wrong (1 error), and a
+       waveform that stops before the last read is due (fails). power.case ends in a read, which power now judges.
+
+Review of the generator's fourth design
+---------------------------------------
+
+Before the fourth design was built, a reviewer who had no part in it tried to break it, on its RTL against the
+third design's and on its routed netlist; nothing broke.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Attempt
+     - Result
+   * - Formal equivalence with the third design (sby, k-induction to depth 12, both clock edges, free inputs)
+     - PRED and every register proven equal. Three mutants fail as they must: carry_sum as low_next[9] alone
+       (step 9), carry_count without its window-start term (step 9), new_n as start alone (step 7).
+   * - Random stress: 900,000 cycles (seeds 1 to 3, three modes), the new RTL, the third design's RTL and the
+       routed netlist against a reference, DOUT settling 1.4 to 6.04 ns, asynchronous resets, NSEL moves
+     - 0 errors; the three mutants give 23,000 to 35,000.
+   * - Directed window, reset and NSEL sequences through the reference of tb/measure/cases.py: 2,609 cycles at
+       DOUT times of 1.4, 3.0 and 6.04 ns, and random cases of 50,000 cycles
+     - 0 errors; the mutants give 1,040 to 2,269.
+   * - The project's benches: `make logic` (465 windows), the reset test, predictor_tb on the routed netlist
+     - 0 failures each.
+   * - DOUT into a clock gate's enable: only high_gate's carry_sum sees DOUT, as in the third design
+     - The flow's timing at GATE: setup 1.570 ns (slow) and 2.958 ns (fast), hold 1.058 and 0.437 ns.
+   * - NSEL and hold: new_n puts NSEL on start_gate's enable
+     - Its hold slack 0.556 ns (slow) and 0.428 ns (fast). Worst hold at a gate's enable: window_gate, 0.349 ns
+       (fast). Worst hold in all: 0.176 ns (fast, read_flag to count[0]) and 0.243 ns (slow, the reset's removal
+       at n_held[0]); worst setup 0.593 ns (slow, RE to read_flag through a hold delay).
+   * - Behaviour to note
+     - NSEL is taken at the first edge after a window's last add, so a change made while the macro is idle waits
+       for a whole window; NSEL 5 to 7 act as 4. Both are as in the third design.
+
+Not tried in that review: timing simulation from SDF, the transistor level (the five predictor_gates pieces at ss
+and the power benches at tt run it since), equivalence of the routed netlist, the 0.9 V corner in a library (the
+kit has none), metastability.
+
+The planted logic fault predictor_sum_start is remade for the fourth design's RTL; the CI run's faults check
+gives its figure.

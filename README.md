@@ -66,12 +66,15 @@ flow's constraints must give DOUT an input delay equal to the worst measured clo
 ## Results
 
 The bitcell array is drawn (layout/array.py, doc/layout.rst) and every bench that holds it simulates its
-extraction (capacitance only, dummies included) with the periphery as schematic; the column slices (column_mc,
-write_release) load their lines with the extracted capacitances. Every figure below comes from the CI run of
-2026-12-25 on commit afdafb3 (`bash .ci/run` on a clean clone, `signoff run` of signoff/annpred.toml and
-signoff/annpred_array.toml) unless the row says otherwise; the CI runs of commits 4c66ddf and 8cb7c8c gave every
-figure again,
-and the figures of the rows that the CI run of commit 373ae21 also had came out the same. "Extracted" means the extracted array with the
+extraction (capacitance only) with the periphery as schematic; the core decks leave out the drawn array's 780
+inert dummy devices, whose four terminals all sit on one rail. The column slices (column_mc, write_release) load
+their lines with the extracted capacitances. The predictor generator in every bench that holds its gates is the
+stock flow's routed netlist, typed out with each routed net's extracted capacitance (doc/failures/predictor-power.rst).
+Every figure below comes from the CI run of 2026-12-25 on commit 3b81b1c (`bash .ci/run` on a clean clone,
+`signoff run` of signoff/annpred.toml and signoff/annpred_array.toml) unless the row says otherwise; every figure
+that the CI runs of commits afdafb3, 4c66ddf and 8cb7c8c also had came out the same in it, except the power rows,
+the flow's slacks and the predictor's rows, which changed with the routed netlist and the generator's fourth
+design. "Extracted" means the extracted array with the
 periphery as schematic (signoff's table calls these rows "met on the schematic", since part of what they simulate
 is schematic); "schematic" means no part of the bench is drawn. "Pending" rows stand in signoff/pending with their
 reason.
@@ -91,13 +94,14 @@ pitch of 6.49 x 2.50 um.
 | leakage: array, per bit, worse data state | at most 2 nA | 1.51 nA | ff | extracted | met |
 | image: 16-row image written and read back, errors | 0 | 0 at every corner (no wrong read, no DOUT glitch, no PRED error) | every corner | extracted | met |
 | function_typical: 100 MHz read stream with the predictor, errors | 0 | 0 | tt | extracted | met |
-| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included | at most 150 uW | 273.9 uW (core 94.5 uW, predictor 179.4 uW) | tt | extracted | pending |
+| power: 100 MHz, 1.2 V, 50% correct prediction, predictor included, N = 4 | at most 150 uW | 328.9 uW (core 99.6 uW, predictor 229.3 uW) | tt | extracted, the generator routed | pending |
+| power_n0: the same at N = 0 | at most 150 uW | 267.1 uW (core 115.7 uW, predictor 151.4 uW) | tt | extracted, the generator routed | pending |
 | model_energy: model against transistors, read energy on a 50% stream of distinct words | within 15% | 1.06% (model 7.600 pJ, core 7.520 pJ over 8 reads, doc/model.rst) | tt | model against extracted | met |
 | logic_bench: the predictor's RTL around the core's model, failures | 0 | 0 (465 windows, NSEL 0 to 7, 20 resets and 74 NSEL changes mid-window) | Icarus | RTL and model | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | Icarus | RTL | met |
 | flow_routing: the predictor through the stock OpenROAD flow, router violations | 0 | 0 | the flow | routed layout | met |
-| flow_setup: worst setup slack, slow and fast libraries each alone, 5% derate | at least 0 ns | 0.975 ns (slow; 0.996 ns fast) | the flow | routed layout | met |
-| flow_hold: worst hold slack, the same corners | at least 0 ns | 0.110 ns (fast; 0.229 ns slow) | the flow | routed layout | met |
+| flow_setup: worst setup slack, slow and fast libraries each alone, 5% derate | at least 0 ns | 0.593 ns (slow; 0.826 ns fast) | the flow | routed layout | met |
+| flow_hold: worst hold slack, the same corners | at least 0 ns | 0.176 ns (fast; 0.243 ns slow) | the flow | routed layout | met |
 | array_leakage (drawn array's configuration): the array alone, per bit | at most 2 nA | 1.51 nA | ff | extracted | met |
 | drawn array: DRC (the kit's KLayout decks), LVS, extraction | 0 errors, a match | 0 errors, a match, SIGNOFF PASS | | layout | met |
 
@@ -114,9 +118,11 @@ The project's own rows, beside the specification's:
 | write_release_errors (second review, case 1) | 0 | 0 | every corner | slice on extracted loads | met |
 | write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.26 ns (0.07 to 0.26 ns) | ss | slice on extracted loads | met |
 | write_release_margin: written wordline low to latches reopening | at least 0.2 ns | 0.62 ns | ff | slice on extracted loads | met |
-| predictor_gates_n1, predictor_gates_n0: gate netlist on the image case's reads, rows 0 to 7 and rows 6 to 15, PRED errors (case 3) | 0 | 0 and 0 | ss | schematic | met |
-| predictor_power_alone: the generator's own supply in the power bench | at most 85 uW (stretch, the budget) | 179.4 uW | tt | extracted | missed |
-| predictor_power_pred: PRED against the window average on the power stream, errors | 0 | 0 | tt | extracted | met |
+| predictor_gates_r0, _r2, _r6, _r10, _r14: the routed gate netlist on the image case's reads in five pieces from a reset (the write and rows 0 and 1, rows 2 to 5, rows 6 to 9 with NSEL from 1 to 0, rows 10 to 13, rows 14 and 15), PRED errors (case 3) | 0 | 0 in each | ss | routed netlist with its wire | met |
+| predictor_power_alone, predictor_power_alone_n0: the generator's own supply in power and power_n0 | at most 85 uW (stretch, the budget) | 229.3 uW and 151.4 uW | tt | routed netlist with its wire | missed |
+| predictor_power_pred, power_n0_errors: PRED against the window average, and the reads, on the power streams, errors | 0 | 0 and 0 | tt | extracted, the generator routed | met |
+| power_share, power_n0_share: correctly predicted bits over the measured reads (R22, R25) | 0.5 | 0.5 and 0.5 | tt | the streams in the benches | met |
+| power_flips, power_n0_flips: PRED bits flipped a read (R25) | at least 0.0625 and 2 | 0.3125 and 2 | tt | the streams in the benches | met |
 | pred_margin: read wordline low to a pred line moving (R5) | at least 0 ns | 5.23 ns (tt; 5.23 to 8.12 ns over the five corners) | every corner | extracted | met |
 | energy_reads: every DOUT bit of the energy bench's 6 reads, wrong reads and glitches | 0 | 0 | tt, 0.9 V | extracted | met |
 | leakage_states, core_leakage_states: cells holding their state | 2 and 6 | 2 and 6 | ff | extracted | met |
@@ -131,6 +137,14 @@ on schematics. Two design failures came with the drawing, each with its note in 
 bitline first carried less wire than the read bitlines, which cut the least miss margin at ss to 99 mV
 (layout-replica-bitline-load.rst), and the data latches' gate closed too late with its wire counted
 (control-data-latch-wire.rst).
+
+Power misses its row at both N. At N = 4 the macro draws 328.9 uW, the core 99.6 uW and the generator 229.3 uW;
+at N = 0, where every read ends a window and PRED moves 2 bits a read, 267.1 uW, the core 115.7 uW and the
+generator 151.4 uW. Each power bench runs the core and the generator as two decks on one stream, each loaded by the
+other's input stage; one joint run of the whole macro at N = 4, outside CI, came within 0.29% of their sum. The
+generator's energy split by groups, four attempts at it and a floor analysis are in doc/failures/predictor-power.rst:
+at its floor in this kit the generator alone needs about 120 uW at N = 4 and the core about 91 uW, so 150 uW is out
+of reach with this architecture at 1.2 V, and both rows stay pending.
 
 The read margins come from the replica column's timing: its data device is six times the cell's length, so the
 strobe waits for a slow cell under mismatch (doc/failures/column-read-margin.rst). The first cut's least miss margin
@@ -208,47 +222,53 @@ No block has a feedback amplifier or a self-biased circuit, so no stability or s
 
 One ngspice run a bench, one thread, every simulation on the KLU solver; the core benches go straight to gmin
 stepping for their operating point (`.option noopiter`), which cut leakage_core's time by a quarter with the same
-figures. The times are the wall time of each run (from its files' times) in the CI run of commit afdafb3, with 8
+figures. The times are the wall time of each run (from its files' times) in the CI run of commit 3b81b1c, with 8
 runs at a time on 8 cores, so close to each run's CPU time on a loaded machine. Every bench that holds the array
-simulates its extraction: 3,420 devices, 780 of them dummies with every terminal on one rail, which LVS drops but
-the simulation keeps, and about 11,700 capacitors. The same runs take different times from one CI run to the
-next: image took 1,506 to 1,647 s a run in the CI run of commit 373ae21 and 1,626 to 1,722 s in this one.
+simulates its extraction: 3,420 devices, 780 of them dummies with every terminal on one rail, which LVS drops, and
+about 11,700 capacitors. The benches that tb/run_model.py assembles (image, power, power_n0, model) leave the 780
+dummies out, which changes no figure (image at tt gave the same waveforms to the last digit in 1,263 s against
+1,414 s, signoff sim on 2026-12-25); access, energy and leakage_core are decks that signoff assembles, and keep them.
+The generator's routed netlist is 2,834 transistors and about 37 s of CPU a simulated cycle, as much as the core.
+The same runs take different times from one CI run to the next (image took 1,626 to 1,722 s a run in the CI run of
+commit afdafb3 with the dummies in).
 
 | Bench | What it simulates | Runs in CI | Time a run | Budget a run |
 |---|---|---|---|---|
-| flow | the predictor through the stock OpenROAD flow (rtl/flow/flow.sh), timed at the slow and fast libraries | 1 | 158 s | 600 s with logic |
-| logic | the predictor's RTL around the core's model in Icarus (465 windows) and the reset test | 1 | about 1 s | (with the flow) |
+| route (make route, beside the tests) | the predictor through the stock OpenROAD flow (rtl/flow/flow.sh route), then typed out as SPICE | 1, before signoff | 81 s (about 90 s with the tests beside it) | 600 s with the flow and logic |
+| flow | rtl/flow/flow.sh judge: that run timed at the slow and fast libraries, and its reports read | 1 | about 1 s | (with the route) |
+| logic | the predictor's RTL around the core's model in Icarus (465 windows) and the reset test | 1 | about 1 s | (with the route) |
 | kit_rules | layout/kit_rules.py on the drawn GDS | 1 | about 1 s | (with the array) |
-| model | the model's seven block decks, the core on the comparison stream (10 cycles), the model in Icarus | tt | 699 s | 900 s |
-| model_access | the three delay decks and the model | 5 corners at 0.9 V, and 5 more with the planted fault | 14 to 15 s | (with the faults) |
-| predictor_gates_n1 | the predictor's gates alone, the image case's reads of rows 0 to 7 at N = 1 after one write, 12 cycles | ss | 270 s | 800 s for both halves |
-| predictor_gates_n0 | the same, the reads of rows 6 and 7 at N = 1 and 8 to 15 at N = 0, 13 cycles | ss | 287 s | (with n1) |
-| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.3 s a sample (146 s in all) | 400 s with the state benches |
-| column_mc | the far column as a slice of 470 devices on the extracted loads (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 15.1 s a sample on average (11.5 to 20.5 s); 6,026 s in all | 22 s |
-| write_release | control, decoder, a write driver and 3 cells on the extracted loads, 5 cycles | 5 corners, and 5 more with the planted fault | 20 to 23 s | 600 s for the faults |
-| access | the core, row 15 and the output latches preloaded, two reads and an idle cycle (2.6 cycles) | 5 corners at 0.9 V | 171 to 230 s | 200 s |
-| energy | the core, six rows preloaded, six reads (6.6 cycles) | tt at 0.9 V | 327 s | 300 s |
+| model | the model's seven block decks, the core on the comparison stream (10 cycles), the model in Icarus | tt | 564 s | 900 s |
+| model_access | the three delay decks and the model | 5 corners at 0.9 V, and 5 more with the planted fault | 13 to 15 s | (with the faults) |
+| predictor_gates_r0, _r2, _r6, _r10, _r14 | the predictor's routed gates alone on a piece of the image case's reads from a reset, 5 to 7 cycles | ss, each | 159 to 242 s; 1,062 s in all | 800 s for all |
+| snm | one cell's hold butterfly, a DC sweep | 100 samples at each of 5 corners | 0.3 s a sample (149 s in all) | 400 s with the state benches |
+| column_mc | the far column as a slice of 470 devices on the extracted loads (doc/column-slice.rst), 6 cycles | 200 samples at ss and at ff | 14.4 s a sample on average (11 to 20 s); 5,743 s in all | 22 s |
+| write_release | control, decoder, a write driver and 3 cells on the extracted loads, 5 cycles | 5 corners, and 5 more with the planted fault | 23 to 28 s | 600 s for the faults |
+| access | the core, row 15 and the output latches preloaded, two reads and an idle cycle (2.6 cycles) | 5 corners at 0.9 V | 153 to 188 s | 200 s |
+| energy | the core, six rows preloaded, six reads (6.6 cycles) | tt at 0.9 V | 336 s | 300 s |
 | leakage | the array alone, two states | ff | 20 s | 400 s with the state benches |
-| array_leakage | the same deck, in the drawn array's configuration, beside the macro's sign-off | ff | the configuration's checks: DRC 31 s, LVS and extraction 26 s each, the leakage row 55 s, the layout fault 8 s | 400 s with DRC, LVS and extraction |
-| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 194 s | 400 s with the state benches |
-| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles | 5 corners | 1,626 to 1,722 s | 1,100 s |
-| power | the whole macro with the predictor's gates, one whole window of 16 reads at N = 4, 19 cycles | tt | 1,929 s | 900 s |
+| array_leakage | the same deck, in the drawn array's configuration, beside the macro's sign-off | ff | the configuration's checks (DRC, LVS, extraction, the leakage row, the layout fault) | 400 s with DRC, LVS and extraction |
+| leakage_core | two whole cores preloaded, idle for 15 ns | ff | 285 s | 400 s with the state benches |
+| image | the core with the predictor's RTL through d_cosim, 16 writes and 16 reads, 35 cycles (tb/run_reads.py) | 5 corners | 1,332 to 1,452 s | 1,100 s |
+| power | two decks on one stream at N = 4: the core, then the routed generator on the core's DOUT, 19 cycles each (tb/run_power.py) | tt | 1,567 s | 900 s |
+| power_n0 | the same at N = 0, 11 cycles each | tt | 963 s | 900 s |
+| power_joint, power_split, power_n0_split | outside CI: the whole macro in one deck at N = 4; each power bench with the generator's groups on rails of their own, with and without the wire | tt, by hand | 2,174 s; 2,820 s; 1,610 s (CPU, signoff sim on 2026-12-25) | none |
 
-The whole CI run of commit afdafb3 on a clean clone took 44.9 minutes (2,693 s, 05:20 to 06:05 UTC on 2026-12-25,
-8 cores, rc 0, SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array), within the 45 minutes allowed by
-19 s and over the specification's aim of 30; the CI run of commit 4c66ddf (06:24 to 07:07 UTC, the same verdicts
-and figures) took 42.9 minutes (2,575 s), its image runs 1,471 to 1,598 s and its power run 1,770 s, and that of
-commit 8cb7c8c (07:18 to 08:01 UTC, the same verdicts and figures) 43.0 minutes (2,578 s). The margin
-to 45 minutes is thin, and a slower machine would not keep it. The CI run of commit 373ae21 took 42 minutes, that of commit 421a5ed
-on schematics 39, that of commit 6f64f6b 57 and the first cut's 81. The runs add up to about 19,600 s, so even
-packed perfectly they need 41 minutes on 8 cores. A machine with 2 cores would not finish inside CI's two hours:
-19,600 s over 2 cores is 2.7 hours at this run's speeds. signoff starts the locked rows' runs first: the flow, the
-five image runs (27 to 29 minutes each), the power run (32 minutes) and the model start at once, the 400
-column_mc samples fill the freed cores, and the project rows' runs come last: the two predictor_gates runs and
-leakage_core started 39 minutes in and ended at 44, with most cores idle, before the planted faults' runs (one
-minute). Two single runs, image and power, exceed the 15-minute cap for one run (pending as run_time); their time
-goes into evaluating every transistor at each Newton iteration, and neither can lose cycles without judging less
-(doc/design_review.rst, R9).
+The whole CI run of commit 3b81b1c on a clean clone took 43.6 minutes (2,614 s, 14:33:30 to 15:17:04 UTC on
+2026-12-25, 8 cores, rc 0, SIGNOFF OPEN for the macro with the two power rows open, and SIGNOFF PASS for the drawn
+array), within the 45 minutes allowed and over the specification's aim of 30. The build took 92 s before signoff
+started, the route beside the tests. The runs add up to about 18,700 s, so even packed perfectly they need 39
+minutes on 8 cores; a machine with 2 cores would not finish inside CI's two hours (about 2.6 hours at this run's
+speeds). signoff starts the locked rows' runs first: the five image runs (22 to 24 minutes each), power (26
+minutes), power_n0 and the model start at once, energy, access and the 400 column_mc samples fill the freed cores,
+and the project rows' runs start only when every locked row's run has started, here 36 minutes in: the five
+predictor_gates pieces, the longest 4 minutes, and leakage_core, which ended at 41 minutes, before the planted
+faults' runs (one minute). The earlier CI runs on the synth netlist took 42.9 to 44.9 minutes (commits afdafb3,
+4c66ddf and 8cb7c8c); that of commit 373ae21 42 minutes, that of commit 421a5ed on schematics 39, that of commit
+6f64f6b 57 and the first cut's 81. The margin to 45 minutes is thin, and a slower machine would not keep it. Two
+single runs, image and power, exceed the 15-minute cap for one run, and image, power, power_n0, predictor_gates
+and energy exceed their budgets (pending as run_time); their time goes into evaluating every transistor at each
+Newton iteration, and none can lose cycles without judging less (doc/design_review.rst, R9).
 
 ## Layout of the project
 
@@ -258,7 +278,7 @@ goes into evaluating every transistor at each Newton iteration, and neither can 
 | layout/ | the array's drawing script (array.py, which writes build/layout/array.gds) and the project's own measure of the kit's rules LU.b and the wide-line spacing (kit_rules.py) |
 | rtl/ | the predictor generator, the reader of the flow's extraction (spef.py) and the script that types the flow's routed netlist out as SPICE with each net's extracted capacitance (routed_to_spice.py); rtl/flow/ the stock OpenROAD flow's settings, constraints, timing judge and report reader |
 | model/ | the real-number model of the core (annpred_model.sv), its replay bench for the model's comparison, and the sweep (sweep_tb.sv, sweep.py, sweep_table.py) |
-| tb/ | benches (ngspice decks) and the RTL testbenches; tb/model/ the model's block decks and its core decks, run by tb/run_model.py; a bench that sets or probes cell states holds the array at its top level beside the rest, so that an extracted array's inner nets can be named |
+| tb/ | benches (ngspice decks) and the RTL testbenches; tb/run_power.py runs each power bench's two decks, tb/run_reads.py the benches judged by their reads (image and the predictor_gates pieces); tb/model/ the model's block decks and its core decks, run by tb/run_model.py; a bench that sets or probes cell states holds the array at its top level beside the rest, so that an extracted array's inner nets can be named |
 | tb/stimulus/ | the benches' input sources, output loads and preloads, typed out from tests/cases by stimulus.py beside them |
 | tb/measure/ | the project's own measurements: the read checker (check_reads.py, with the case reader cases.py) and the SNM measure; tb/column_loads.py reads the extracted array's line loads for the column slices, which tb/run_slice.py runs |
 | tests/ | tests of the project's own measurements and generators; tests/cases holds the case files that benches and tests read, tests/faults the planted faults |
