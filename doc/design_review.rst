@@ -326,7 +326,7 @@ scheduling; nothing was simulated in that review.
        tests/test_power_streams.py checks both streams against the reference.
 
 Fourth round: the work plan after the drawn array, the model and the flow (R23 to R28)
--------------------------------------------------------------------------------------
+--------------------------------------------------------------------------------------
 
 The landed project at commit 6cba501 was reviewed by reading its netlists, benches, the flow's output and a
 clean-clone CI run, and one reviewer read the specification, the plan and the project. "signoff sim" below is a

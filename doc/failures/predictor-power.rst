@@ -27,10 +27,11 @@ instance names in the flow's 6_final.v (the third design rebuilt from commit 6cb
 cells                                   263                445                360
 flip-flops (sg13g2_dfrbpq_1)            32                 32                 32
 clock gates (sg13g2_lgcp_1)             5                  5                  5
-clock tree                              none               19 buf_4, 1 buf_1  19 buf_1, 1 buf_1
-                                                           and 1 inv_1 load   and 1 inv_1 load
+clock tree                              none               19 buf_4, 1 buf_1  21 buf_1 (2 at
+                                                           and 1 inv_1 load   the root), 1 buf_1
+                                                                              and 1 inv_1 load
 port buffers                            none               22 in, 8 out       none
-placement and fanout buffers            none               23                 18
+placement and fanout buffers            none               23                 16
 hold delays (dlygate4sd3_1)             none               4                  5
 nets                                    no wire            466                381
 wire to ground, all nets                none               987.3 fF           693.6 fF
@@ -39,6 +40,16 @@ wire as typed (each net's total)        none               1353.8 fF          94
 wire on the clock nets (ground,         none               85.0, 12.0,        85.6, 10.4,
 between, typed)                                            97.1 fF            96.2 fF
 ======================================  =================  =================  =================
+
+Cells by kind (without the kit's prefix), as netlist_stats.txt lists them. Fourth design: nand2_1 67, buf_1 38, inv_1 34,
+dfrbpq_1 32, xor2_1 22, nand2_2 22, a21oi_1 19, nand3_1 18, nor2_1 17, o21ai_1 15, nor2b_1 12, xnor2_1 10, mux2_1 8,
+nor3_1 6, nor2_2 5, lgcp_1 5, dlygate4sd3_1 5, nand4_1 4, a21o_1 4, or2_1 3, nor4_1 3, nand2b_1 3, a22oi_1 2, and one
+each of tiehi, nand3b_1, inv_4, inv_2, and3_1 and a21oi_2. Third design, routed: nand2_1 57, buf_1 54, o21ai_1 32,
+dfrbpq_1 32, nor2_1 26, nand3_1 21, a21oi_1 20, buf_4 19, xnor2_1 16, and2_1 16, xor2_1 15, inv_1 14, nor3_1 13,
+a22oi_1 12, nand4_1 10, mux2_1 10, nand2b_1 9, a221oi_1 8, or2_1 7, nor2b_1 7, a21o_1 7, or3_1 5, nand3b_1 5,
+lgcp_1 5, nor4_1 4, dlygate4sd3_1 4, and3_1 4, nor2b_2 3, or4_1 2, mux4_1 2, and one each of tiehi, nor4_2, nor2_2,
+inv_8, and4_1 and a21oi_2. By group (below): clock 27, reg 11, flop 21, input 65, arith 321 cells in the third;
+clock 29, reg 11, flop 21, input 33, arith 266 in the fourth.
 
 A SPEF lists each coupling capacitor under both of its nets, so the typed total counts coupling twice; it is the
 charge each net's driver moves when its neighbours hold still, which is what an energy figure needs, while the
