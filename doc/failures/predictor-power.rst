@@ -63,8 +63,10 @@ long for CI beside power_n0. Each power bench is a command bench (tb/run_power.p
 stream: the core (tb/power_core.sp) with PRED as the case's reference gives it, 0.85 ns after each falling clock
 edge, and each DOUT loaded by the generator's own routed input stage and wire (predictor_dout_load.sp); then the
 generator (tb/power_predictor.sp) on the core deck's own DOUT waveforms, replayed through an sg13g2_inv_1 each,
-with PRED loaded by the pred-line buffers' inputs. The power is the sum of the two rails over cycles 3 to the
-case's last. The bench checks the reads (DOUT from the core's deck, PRED from the generator's) and prints how far
+with PRED loaded by the pred-line buffers' inputs. The replay inverter lands each DOUT edge up to 0.12 ns after
+the core deck's (CI run of 3b81b1c, the 152 DOUT crossings at N = 4 and 78 at N = 0 compared); the generator's
+deck judges no timing, and the two-deck sum compared with the joint run below carries this lag. The power is the sum of the two rails over
+cycles 3 to the case's last. The bench checks the reads (DOUT from the core's deck, PRED from the generator's) and prints how far
 the generator's PRED edges land from those the core was given (pred_skew_ns: 0.017 ns at N = 4, 0.032 ns at
 N = 0).
 

@@ -261,8 +261,8 @@ started, the route beside the tests. The runs add up to about 18,700 s, so even 
 minutes on 8 cores; a machine with 2 cores would not finish inside CI's two hours (about 2.6 hours at this run's
 speeds). signoff starts the locked rows' runs first: the five image runs (22 to 24 minutes each), power (26
 minutes), power_n0 and the model start at once, energy, access and the 400 column_mc samples fill the freed cores,
-and the project rows' runs start only when every locked row's run has started, here 36 minutes in: the five
-predictor_gates pieces, the longest 4 minutes, and leakage_core, which ended at 41 minutes, before the planted
+and the project rows' runs start only when every locked row's run has started, here 37 minutes after the
+CI run began: the five predictor_gates pieces, the longest 4 minutes, and leakage_core, which ended at 42.5, before the planted
 faults' runs (one minute). The earlier CI runs on the synth netlist took 42.9 to 44.9 minutes (commits afdafb3,
 4c66ddf and 8cb7c8c); that of commit 373ae21 42 minutes, that of commit 421a5ed on schematics 39, that of commit
 6f64f6b 57 and the first cut's 81. The margin to 45 minutes is thin, and a slower machine would not keep it. Two
