@@ -7,7 +7,7 @@ PYTHON   ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD    := build
 
-.PHONY: all setup predictor route layout pictures logic flow cases stimulus array kit_rules test signoff image sweep crossings clean
+.PHONY: all setup predictor route layout pictures logic flow cases stimulus array kit_rules test signoff image sweep crossings accuracy clean
 
 all: predictor layout
 
@@ -131,7 +131,8 @@ sweep: predictor layout
 # no single sample), plus 20 at ff 0.9 V 85 C. Every run goes on after a failed one; the list of failed runs comes last.
 CROSS_OUT     ?= $(BUILD)/crossings
 CROSS_POINTS  ?= ss:0.9:0 ff:0.9:85 ss:0.9:85 ff:1.32:0
-CROSS_BENCHES ?= predictor_gates_r0 predictor_gates_r2 predictor_gates_r6 predictor_gates_r10 predictor_gates_r14 snm leakage write_release column_mc
+CROSS_BENCHES ?= predictor_gates_r0 predictor_gates_r2 predictor_gates_r6 predictor_gates_r10 predictor_gates_r14 snm leakage write_release column_mc \
+                 access model_access
 CROSS_JOBS    ?= 2
 crossings: predictor layout
 	@failed=""; \
@@ -148,6 +149,40 @@ crossings: predictor layout
 	  fi; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi
+
+# Convergence of the long benches, run once by hand, not in CI: each bench at the worst corner of its rows, at CI's
+# settings (ci), a reference at half the largest time step and reltol 1e-5 (reference), a doubled step (step) and
+# reltol 1e-3 (reltol). column_mc runs again the least-margin samples of the CI run of commit 3b81b1c, each with the
+# sample after it, since signoff takes no single sample: the least miss and hit margins at ss (samples 193 and 74)
+# and at ff (27 and 161). A run BENCH-SETTING lies in ACC_OUT/BENCH-SETTING, its CPU and wall time in
+# ACC_OUT/BENCH-SETTING.time; doc/simulation-accuracy.rst gives the figures.
+ACC_OUT      ?= $(BUILD)/accuracy
+ACC_BENCHES  ?= image power power_n0 energy access column_mc_ss column_mc_ff
+ACC_SETTINGS ?= ci reference step reltol
+accuracy: predictor layout
+	$(MAKE) -k $(foreach b,$(ACC_BENCHES),$(foreach s,$(ACC_SETTINGS),$(ACC_OUT)/$(b)-$(s).time))
+
+$(ACC_OUT)/%.time:
+	@mkdir -p $(ACC_OUT); run=$*; setting=$${run##*-}; bench=$${run%-*}; \
+	case $$bench in \
+	  image|power|power_n0) args="$$bench --corner tt";; \
+	  energy) args="energy --corner tt --at vdd=0.9";; \
+	  access) args="access --corner ss --at vdd=0.9";; \
+	  column_mc_ss) args="column_mc --corner ss --samples 2 --at first_sample=193,74";; \
+	  column_mc_ff) args="column_mc --corner ff --samples 2 --at first_sample=27,161";; \
+	  *) echo "accuracy: no bench $$bench"; exit 1;; \
+	esac; \
+	case $$setting in \
+	  ci) set="";; \
+	  reference) set="--at tstep=50p -D reltol=1e-5";; \
+	  step) set="--at tstep=0.2n";; \
+	  reltol) set="-D reltol=1e-3";; \
+	  *) echo "accuracy: no setting $$setting"; exit 1;; \
+	esac; \
+	/usr/bin/time -f "cpu_s %U %S wall_s %e" -o $@.part signoff sim signoff/annpred.toml $$args $$set -j 1 \
+	  --out $(ACC_OUT)/$$run > $(ACC_OUT)/$$run.log 2>&1; rc=$$?; \
+	echo "rc $$rc" >> $@.part; cat $@.part >> $(ACC_OUT)/$$run.log; mv $@.part $@; \
+	grep -q "^SIGNOFF\|^Not a sign-off" $(ACC_OUT)/$$run.log || { echo "accuracy: $$run did not finish"; exit 1; }
 
 clean:
 	rm -rf $(BUILD)

@@ -69,7 +69,10 @@ xarray
 * The output latches start holding the pred word, as the read before would leave them, and the data latches (open
 * only in a write) DL = 0: .ic lines in the stimulus include, from the case's dout and data_latch.
 * The run ends just past the idle cycle's rising edge, which closes the second read's window.
-.tran 0.1n {(cycles-0.4)*tclk}
+* The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
+* figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
+.param tstep=0.1n
+.tran {tstep} {(cycles-0.4)*tclk}
 
 * clock pin edge of the read in cycle 0
 .meas tran edge1 when v(clk)='vdd/2' rise=1

@@ -62,7 +62,10 @@ xbuf_pred P7 stim_pred vbench 0 sg13g2_buf_2
 
 .save v(clk) v(dout) v(rbl0) v(rbl1) v(lat_enb) v(xsense.trip0) v(xsense.trip1)
 + v(xcell_15.q) v(xcell_15.qb)
-.tran 0.1n {6*tclk}
+* The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
+* figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
+.param tstep=0.1n
+.tran {tstep} {6*tclk}
 
 * writes, judged a quarter of the high phase before the falling edge and at the next rising edge
 .meas tran w1_q_late find v(xcell_15.q) at={0.875*tclk}

@@ -70,7 +70,10 @@ xarray
 .option noopiter
 
 * The run ends just past the last cycle's rising edge, before which check_reads samples the last read's DOUT.
-.tran 0.1n {(cycles-0.4)*tclk}
+* The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
+* figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
+.param tstep=0.1n
+.tran {tstep} {(cycles-0.4)*tclk}
 
 * charge over the reads of rows 1 and 2 (100%, cycles 1 and 2) and 4 and 5 (0%, cycles 4 and 5)
 .meas tran q_core_100 integ i(vcore) from={1*tclk} to={3*tclk}

@@ -90,7 +90,10 @@ xbuf_pred7 PRED7 rtl_pred7 vdd 0 sg13g2_buf_2
 .option noopiter
 
 * The run ends just past the last cycle's rising edge, before which check_reads takes the last PRED.
-.tran 0.1n {(cycles-0.4)*tclk}
+* The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
+* figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
+.param tstep=0.1n
+.tran {tstep} {(cycles-0.4)*tclk}
 
 .control
 * With an XSPICE device in the circuit ngspice lowers trtol from its default of 7 to 1 for the whole circuit,

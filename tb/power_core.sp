@@ -65,7 +65,10 @@ xdout_load DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DO
 .option noopiter
 
 * The run ends past the last read's DOUT, which the checker takes 0.9 of a period after its rising edge.
-.tran 0.1n {(cycles+0.45)*tclk}
+* The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
+* figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
+.param tstep=0.1n
+.tran {tstep} {(cycles+0.45)*tclk}
 
 * energy of the core's rails over the measured cycles
 .meas tran q_core integ i(vcore) from={3*tclk} to={cycles*tclk}

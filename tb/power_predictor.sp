@@ -21,7 +21,10 @@ vbench vbench 0 {vdd}
 * The operating point goes straight to gmin stepping: plain Newton iterations do not converge on this circuit,
 * and skipping them saved a quarter of leakage_core's time at ff (289 s to 220 s) with the same figures.
 .option noopiter
-.tran 0.1n {(cycles+0.45)*tclk}
+* The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
+* figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
+.param tstep=0.1n
+.tran {tstep} {(cycles+0.45)*tclk}
 
 .meas tran q_logic integ i(vlogic) from={3*tclk} to={cycles*tclk}
 .meas tran predictor_uw param='-q_logic * vdd / ((cycles - 3) * tclk) * 1e6'

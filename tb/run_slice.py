@@ -18,6 +18,7 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
                    r"could not find a valid modelname|Warning from checkvalid|^Warning: (upper|lower) limit")
 MEASURE = re.compile(r"(?im)^\s*\.meas\w*\s+\w+\s+(\w+)")
 RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
+PARAM = re.compile(r"(?i)^\s*\.param\s")
 
 
 class SliceError(RuntimeError):
@@ -62,7 +63,51 @@ def assemble(bench, deck_path, header, netlist, loads_path):
         out.append(line)
     if not seen_loads and loads_path is not None:
         raise SliceError(f"{deck_path}: no .include {loads_name}, so the extracted load would not reach the deck")
-    return "\n".join(out) + "\n"
+    return "\n".join(restated(out, header)) + "\n"
+
+
+def restated(lines, header):
+    """The deck's lines with the header's .param lines (the supply and each --at parameter) stated again before its
+    .end, so that they win over the deck's own defaults of the same names, as signoff does for a deck bench: ngspice
+    takes the last definition of a parameter."""
+    try:
+        given = [line.strip() for line in Path(header).read_text().split("\n") if PARAM.match(line)]
+    except OSError as error:
+        raise SliceError(f"{header}: {error.strerror}") from None
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    at = ends[-1] if ends else len(lines)
+    if not given:
+        return lines
+    return lines[:at] + ["* the header's parameters again, over the deck's defaults"] + given + lines[at:]
+
+
+def sample_header(header, folder):
+    """The header, or with --at first_sample=M (SIGNOFF_FIRST_SAMPLE) a copy of it in folder whose mismatch seed is
+    that of sample M - 1 + k of signoff's default draw for the run's sample k, so that chosen samples of a mismatch
+    run can be run again: sample k of the default draw has seed k. ngspice keeps the first seed option that it reads,
+    so the seed is changed in the header itself."""
+    text = os.environ.get("SIGNOFF_FIRST_SAMPLE")
+    if text is None:
+        return header
+    try:
+        first = float(text)  # signoff gives a parameter as a number, 193.0
+    except ValueError:
+        first = 0.0
+    if not (first >= 1 and first == int(first)):
+        raise SliceError(f"first_sample {text!r} is not a whole number above 0")
+    own = os.environ.get("SIGNOFF_SEED", "")
+    if not re.fullmatch(r"[1-9][0-9]{0,3}", own):
+        raise SliceError(f"first_sample needs a sample of signoff's default draw, seed 1 to 9999, not {own!r}")
+    seed = int(first) - 1 + int(own)
+    body = header.read_text()
+    if "_mismatch" not in body:
+        raise SliceError("first_sample needs the statistical models, which only a run with samples loads")
+    body, count = re.subn(rf"(?im)^(\.option\b.*?\bseed=){own}\b", rf"\g<1>{seed}", body)
+    if count != 1:
+        raise SliceError(f"{header}: no single .option line with the seed {own}")
+    out = folder / "header_sample.spice"
+    out.write_text(body)
+    return out
 
 
 def judge(deck, log, need_measures=True):
@@ -145,6 +190,7 @@ def run(bench, decks=None, slices=column_loads.SLICES):
         raise SliceError(str(error)) from None
     loads_path = folder / f"{bench}_loads.inc"
     loads_path.write_text(column_loads.include(bench, nodes, loads, netlist))
+    header = sample_header(header, folder)
     deck = assemble(bench, deck_path, header.resolve(), netlist.resolve(), loads_path.resolve())
     measures = simulate(bench, folder, deck, deck_path)
     return column_loads.figures(loads) + [f"{name} = {value}" for name, value in measures.items()]

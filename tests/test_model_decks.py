@@ -80,6 +80,7 @@ def test_includes(tmp_path, bench):
     deck = run_slice.deck_file(bench, run_slice.deck_folder(bench))
     assert deck.parent.name == "model"
     loads = tmp_path / f"{bench}_loads.inc"
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
     text = run_slice.assemble(bench, deck, tmp_path / "header.spice", netlist, loads)
     includes = [line.split('"')[1] for line in text.split("\n") if line.startswith(".include")]
     assert includes[:2] == [str(tmp_path / "header.spice"), str(netlist)] and str(loads) in includes

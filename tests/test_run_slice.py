@@ -181,3 +181,73 @@ def test_judge_of_a_deck_without_measures():
         run_slice.judge(".tran 1n 10n\n", LOG.replace("Doing analysis", "Skipping"), need_measures=False)
     with pytest.raises(run_slice.SliceError, match="ngspice: Error"):
         run_slice.judge(".tran 1n 10n\n", LOG + "Error: no such vector a\n", need_measures=False)
+
+
+def test_header_parameters_win(bench):
+    """A parameter given on the command line (in the header) is stated again before .end, after the deck's default,
+    so that ngspice, which keeps the last definition, takes it; the run's delay follows the given load."""
+    decks, run = bench
+    (decks / "rc.sp").write_text(DECK.replace(".tran 1p 5n", ".param rload=1g\n.tran 1p 5n"))
+    (run / "header.spice").write_text(HEADER + ".param rload=2g\n")
+    text = run_slice.assemble("rc", decks / "rc.sp", run / "header.spice", run / "cells.spice", run / "rc_loads.inc")
+    lines = text.strip().split("\n")
+    assert lines[-1] == ".end" and lines[-3:-1] == [".param vdd=1", ".param rload=2g"]
+    assert lines.index(".param rload=1g") < lines.index(".param rload=2g")
+
+
+def test_header_missing(bench):
+    decks, run = bench
+    (run / "header.spice").unlink()
+    with pytest.raises(run_slice.SliceError, match="No such file"):
+        run_slice.assemble("rc", decks / "rc.sp", run / "header.spice", run / "cells.spice", run / "rc_loads.inc")
+
+
+def test_given_parameter_reaches_ngspice(bench):
+    """The RC run with a deck default of 1k and a header of 2k: the delay is 2 x 0.693 ns, not 0.693 ns."""
+    decks, run = bench
+    (decks / "shared.sp").write_text(".subckt shared IN OUT\nR1 IN OUT {rser}\n.ends shared\n")
+    (run / "cells.spice").write_text(NETLIST.replace("R1 IN OUT 1k", "R1 IN OUT {rser}"))
+    (decks / "rc.sp").write_text(DECK.replace(".tran 1p 5n", ".param rser=1k\n.tran 1p 5n"))
+    (run / "header.spice").write_text(HEADER + ".param rser=2k\n")
+    values = dict(line.split(" = ") for line in run_slice.run("rc", decks, SLICES))
+    assert float(values["delay_ns"]) == pytest.approx(1.386, abs=0.02)
+
+
+MISMATCH_HEADER = "* ss sample 1\n.lib x.lib mos_ss_mismatch\n.option seed=1 reltol=1e-4 method=gear klu\n.param vdd=0.9\n"
+
+
+def test_sample_header(bench, monkeypatch):
+    """Sample k of a run with first_sample 193 takes the seed of the default draw's sample 192 + k."""
+    decks, run = bench
+    header = run / "header.spice"
+    header.write_text(MISMATCH_HEADER)
+    monkeypatch.delenv("SIGNOFF_FIRST_SAMPLE", raising=False)
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    assert run_slice.sample_header(header, run) == header
+    monkeypatch.setenv("SIGNOFF_FIRST_SAMPLE", "193.0")
+    out = run_slice.sample_header(header, run)
+    assert out != header and ".option seed=193 reltol=1e-4 method=gear klu" in out.read_text()
+    assert "seed=1 " in header.read_text()  # signoff's own header is left as it is
+    header.write_text(MISMATCH_HEADER.replace("seed=1 ", "seed=2 "))
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    assert ".option seed=194 reltol" in run_slice.sample_header(header, run).read_text()
+
+
+@pytest.mark.parametrize("first, seed, header, reason", [
+    ("0", "1", MISMATCH_HEADER, "not a whole number"),
+    ("19x", "1", MISMATCH_HEADER, "not a whole number"),
+    ("19.5", "1", MISMATCH_HEADER, "not a whole number"),
+    ("nan", "1", MISMATCH_HEADER, "not a whole number"),
+    ("193", "1930001", MISMATCH_HEADER, "default draw"),
+    ("193", "", MISMATCH_HEADER, "default draw"),
+    ("193", "1", MISMATCH_HEADER.replace("_mismatch", ""), "statistical models"),
+    ("193", "1", MISMATCH_HEADER.replace("seed=1 ", ""), "no single .option line"),
+    ("193", "2", MISMATCH_HEADER, "no single .option line"),
+])
+def test_sample_header_fails(bench, monkeypatch, first, seed, header, reason):
+    decks, run = bench
+    (run / "header.spice").write_text(header)
+    monkeypatch.setenv("SIGNOFF_FIRST_SAMPLE", first)
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    with pytest.raises(run_slice.SliceError, match=reason):
+        run_slice.sample_header(run / "header.spice", run)
