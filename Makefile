@@ -7,7 +7,7 @@ PYTHON   ?= python3
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 BUILD    := build
 
-.PHONY: all setup predictor route layout pictures logic flow cases stimulus array kit_rules test signoff image sweep crossings accuracy clean
+.PHONY: all setup predictor route layout pictures logic flow cases stimulus array kit_rules test signoff image sweep crossings plots accuracy clean
 
 all: predictor layout
 
@@ -149,6 +149,28 @@ crossings: predictor layout
 	  fi; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi
+
+# The datasheet's plots in doc/ (doc/datasheet_plots.py), each naming its runs: the model's sweep (doc/model_sweep.md
+# names its own), a whole sign-off run's values (PLOT_VALUES), the energy bench (PLOT_ENERGY), the access bench at
+# the crossings (PLOT_CROSSINGS; empty leaves them out) and the bitcell's butterfly, run here in seconds.
+PLOT_VALUES        ?= $(BUILD)/signoff/annpred/spec/values.csv
+PLOT_CI_RUN        ?=
+PLOT_ENERGY        ?= $(BUILD)/accuracy/energy-ci
+PLOT_ENERGY_RUN    ?=
+PLOT_CROSSINGS     ?= $(BUILD)/crossings
+PLOT_CROSSINGS_RUN ?=
+PLOT_SNM           := $(BUILD)/plots/snm_curves
+plots:
+	@test -n "$(PLOT_CI_RUN)" || { echo "plots: name the run of $(PLOT_VALUES) in PLOT_CI_RUN"; exit 1; }
+	@test -n "$(PLOT_ENERGY_RUN)" || { echo "plots: name the run of $(PLOT_ENERGY) in PLOT_ENERGY_RUN"; exit 1; }
+	@test -z "$(PLOT_CROSSINGS)" -o -n "$(PLOT_CROSSINGS_RUN)" || \
+	  { echo "plots: name the runs of $(PLOT_CROSSINGS) in PLOT_CROSSINGS_RUN, or set PLOT_CROSSINGS empty"; exit 1; }
+	rm -rf $(PLOT_SNM)
+	signoff sim signoff/annpred.toml snm_curves --corner tt,ss,ff,sf,fs --at vdd=0.9 --out $(PLOT_SNM)
+	$(PYTHON) doc/datasheet_plots.py doc --model doc/model_sweep.md \
+	  --values $(PLOT_VALUES) --ci-run "$(PLOT_CI_RUN)" --energy $(PLOT_ENERGY) --energy-run "$(PLOT_ENERGY_RUN)" \
+	  --snm $(PLOT_SNM) --snm-run "make plots, $$(date -u +%F)" \
+	  $(if $(PLOT_CROSSINGS),--crossings $(PLOT_CROSSINGS) --crossings-run "$(PLOT_CROSSINGS_RUN)")
 
 # Convergence of the long benches, run once by hand, not in CI: each bench at the worst corner of its rows, at CI's
 # settings (ci), a reference at half the largest time step and reltol 1e-5 (reference), a doubled step (step) and

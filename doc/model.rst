@@ -38,9 +38,12 @@ that the model is compared with (design review, R13).
        one column's miss. Idle cycles with and without a change of the column's predictor bit: the difference,
        averaged over a rise and a fall, is one flip of its pred buffer and line pair.
    * - E_dout
-     - tb/model/dout.sp (one sense block, its bitlines precharged, DOUT loaded as in the core benches)
+     - tb/model/dout.sp (one sense block, its bitlines precharged, DOUT loaded as in the core benches; the strobe
+       from the control's own LAT_EN and LAT_ENB drivers, with the other 15 sense blocks' gates and the wire on
+       their lines)
      - PRED set in the low phase reaches DOUT at the strobe: a strobe that moves DOUT against one that does not,
-       less the pred select's own swing (PRED moved with no strobe), which a miss or a flip already pays.
+       less the pred select's own swing (PRED moved with no strobe), which a miss or a flip already pays. The
+       latch meets the strobe's real edges, so its current while it flips is in the figure.
    * - t_wordline
      - tb/model/wordline.sp (the control and row 15's decoder path, RWL15 on its extracted load)
      - Clock pin to the far end of RWL15.

@@ -195,22 +195,26 @@ def test_faces_keep_their_ports():
 
 
 def copy(tmp_path, old="", new="", occurrence=None):
-    """The access bench with its includes, in a folder of its own, with one text replaced (its nth occurrence,
-    counted from 0, or every one)."""
-    with open(os.path.join(ROOT, "tb", "access.sp")) as deck:
-        text = deck.read().replace("../cells/", os.path.join(ROOT, "cells") + "/")
+    """The access bench with its includes, in a folder of its own, with one text replaced in the one file of the
+    deck and its core include (tb/core_dut.inc) that holds it (its nth occurrence, counted from 0, or every one)."""
+    texts = {}
+    for name in ("access.sp", "core_dut.inc"):
+        with open(os.path.join(ROOT, "tb", name)) as deck:
+            texts[name] = deck.read().replace("../cells/", os.path.join(ROOT, "cells") + "/")
     if old:
-        parts = text.split(old)
-        assert len(parts) > 1
+        holders = [name for name, text in texts.items() if old in text]
+        assert len(holders) == 1
+        parts = texts[holders[0]].split(old)
         if occurrence is None:
-            text = new.join(parts)
+            texts[holders[0]] = new.join(parts)
         else:
-            text = old.join(parts[:occurrence + 1]) + new + old.join(parts[occurrence + 1:])
+            texts[holders[0]] = old.join(parts[:occurrence + 1]) + new + old.join(parts[occurrence + 1:])
     (tmp_path / "stimulus").mkdir()
     for name in ("access.inc", "core_loads.inc"):
         with open(os.path.join(ROOT, "tb", "stimulus", name)) as source:
             (tmp_path / "stimulus" / name).write_text(source.read())
-    (tmp_path / "access.sp").write_text(text)
+    for name, text in texts.items():
+        (tmp_path / name).write_text(text)
     return str(tmp_path / "access.sp")
 
 

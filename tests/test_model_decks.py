@@ -1,4 +1,5 @@
-"""The model's delay decks (tb/model/): their measures on made-up waveforms, their includes and their loads' nodes."""
+"""The model's delay decks and its DOUT deck (tb/model/): their measures on made-up waveforms, their includes and
+their loads' nodes."""
 
 import os
 import re
@@ -71,7 +72,7 @@ def test_wordline_without_a_clock_edge(tmp_path):
         measure(tmp_path, "model_wordline", {"clk": "0", "rwl15": edge([1.9])})
 
 
-@pytest.mark.parametrize("bench", MODEL)
+@pytest.mark.parametrize("bench", (*MODEL, "model_dout"))
 def test_includes(tmp_path, bench):
     """Two folders below the project's root, the decks still reach the cells and the shared slice parts in tb/, and
     the loads file is theirs."""
@@ -97,3 +98,50 @@ def test_slice_nodes_are_nets_of_the_deck(bench):
     words = set(re.split(r"[\s()=,']+", re.sub(r"\s\$.*", "", text)))
     for node in column_loads.SLICES[bench]:
         assert node in words, (bench, node)
+
+
+def dout_measures(tmp_path, charges_fc, dout):
+    """The DOUT deck's own .param and .meas cards at 1.2 V on made-up waveforms: a charge (fC) drawn from vcore in
+    each of its windows, as a current pulse of 1 ns (10 ps edges) in the window's middle, and DOUT as given."""
+    joined = []
+    for line in deck_text("model_dout").split("\n"):
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    cards = [card for card in joined if card.lower().startswith((".param", ".meas"))]
+    tclk, twindow = 10.0, 2.5  # ns, the deck's at 1.2 V
+    points = ["0 0"]
+    for window, charge in sorted(charges_fc.items()):
+        start = (window + 1) * tclk + twindow + tclk / 2 - 0.5
+        amps = charge * 1e-6  # fC over 1 ns
+        points += [f"{start}n 0", f"{start + 0.01}n {amps}", f"{start + 1}n {amps}", f"{start + 1.01}n 0"]
+    deck = "\n".join(["* model_dout measures", ".param vdd=1.2", *cards, "vcore vdd 0 {vdd}",
+                      f"idraw vdd 0 pwl({' '.join(points)})", f"vdout dout 0 {dout}",
+                      ".tran 10p {9*tclk+twindow}", ".end", ""])
+    path = tmp_path / "model_dout.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "HOME": str(tmp_path), "SPICE_USERINIT_DIR": str(tmp_path)})
+    return {name: float(value) for name, value in run_slice.judge(deck, done.stdout + done.stderr).items()}
+
+
+# windows 1 to 7 of the DOUT deck: DOUT up, held at 1, down, held at 0, PRED up alone, PRED down alone, still
+DOUT_CHARGES = {1: 20.0, 2: 1.0, 3: 10.0, 4: 1.0, 5: 3.0, 6: 2.0, 7: 0.5}
+# DOUT rising in window 1 and falling in window 3, at 1.2 V
+DOUT_WAVE = "pwl(0 0 28n 0 28.05n 1.2 48n 1.2 48.05n 0)"
+
+
+def test_dout_energy_known_answer(tmp_path):
+    values = dout_measures(tmp_path, DOUT_CHARGES, DOUT_WAVE)
+    # the select's own swing: the mean of the two PRED-only windows over the still one, (2.5 - 0.5) fC at 1.2 V
+    assert values["e_select_fj"] == pytest.approx(2.4, rel=1e-3)
+    # a DOUT transition: the mean of the two moving windows over the held ones, (15 - 1) fC at 1.2 V, less the select
+    assert values["e_dout_fj"] == pytest.approx(16.8 - 2.4, rel=1e-3)
+    assert values["dout_errors"] == 0
+
+
+def test_dout_that_does_not_follow_counts(tmp_path):
+    # DOUT never rises: wrong after the up strobe and after the held one
+    values = dout_measures(tmp_path, DOUT_CHARGES, "0")
+    assert values["dout_errors"] == 2
