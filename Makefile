@@ -155,7 +155,7 @@ crossings: predictor layout
 # the crossings (PLOT_CROSSINGS; empty leaves them out) and the bitcell's butterfly, run here in seconds.
 PLOT_VALUES        ?= $(BUILD)/signoff/annpred/spec/values.csv
 PLOT_CI_RUN        ?=
-PLOT_ENERGY        ?= $(BUILD)/accuracy/energy-ci
+PLOT_ENERGY        ?= $(BUILD)/signoff/annpred
 PLOT_ENERGY_RUN    ?=
 PLOT_CROSSINGS     ?= $(BUILD)/crossings
 PLOT_CROSSINGS_RUN ?=
@@ -172,35 +172,46 @@ plots:
 	  --snm $(PLOT_SNM) --snm-run "make plots, $$(date -u +%F)" \
 	  $(if $(PLOT_CROSSINGS),--crossings $(PLOT_CROSSINGS) --crossings-run "$(PLOT_CROSSINGS_RUN)")
 
-# Convergence of the long benches, run once by hand, not in CI: each bench at the worst corner of its rows, at CI's
-# settings (ci), a reference at half the largest time step and reltol 1e-5 (reference), a doubled step (step) and
-# reltol 1e-3 (reltol). column_mc runs again the least-margin samples of the CI run of commit 3b81b1c, each with the
-# sample after it, since signoff takes no single sample: the least miss and hit margins at ss (samples 193 and 74)
-# and at ff (27 and 161). A run BENCH-SETTING lies in ACC_OUT/BENCH-SETTING, its CPU and wall time in
-# ACC_OUT/BENCH-SETTING.time; doc/simulation-accuracy.rst gives the figures.
+# Convergence of the long benches, run once by hand, not in CI: each bench at the worst corner of its rows, at the
+# settings that CI took before the study (before, 0.1 ns and reltol 1e-4, over a deck's own), a reference at half
+# the largest time step and reltol 1e-5 (reference), a doubled step (step), reltol 1e-3 (reltol), and half the
+# step, reltol 1e-5, 3e-5 or 3e-4 alone (halfstep, tightreltol, midreltol, modreltol). reltol reaches every bench
+# through signoff's options (-D reltol), and those that set their own (image, power, power_n0, column_mc, energy)
+# also through --at reltol, which wins over it. column_mc runs again the least-margin samples of the CI run of
+# commit 3b81b1c, each with the sample after it, since signoff takes no single sample: the least miss and hit
+# margins at ss (samples 193 and 74) and at ff (27 and 161). A run BENCH-SETTING lies in ACC_OUT/BENCH-SETTING, its
+# CPU and wall time in ACC_OUT/BENCH-SETTING.time; tb/accuracy_table.py types out the tables of
+# doc/simulation-accuracy.rst from them.
 ACC_OUT      ?= $(BUILD)/accuracy
 ACC_BENCHES  ?= image power power_n0 energy access column_mc_ss column_mc_ff
-ACC_SETTINGS ?= ci reference step reltol
+ACC_SETTINGS ?= before reference step reltol
 accuracy: predictor layout
 	$(MAKE) -k $(foreach b,$(ACC_BENCHES),$(foreach s,$(ACC_SETTINGS),$(ACC_OUT)/$(b)-$(s).time))
 
 $(ACC_OUT)/%.time:
-	@mkdir -p $(ACC_OUT); run=$*; setting=$${run##*-}; bench=$${run%-*}; \
+	@mkdir -p $(ACC_OUT); run=$*; setting=$${run##*-}; bench=$${run%-*}; own=yes; \
 	case $$bench in \
 	  image|power|power_n0) args="$$bench --corner tt";; \
+	  image_fs) args="image --corner fs";; \
 	  energy) args="energy --corner tt --at vdd=0.9";; \
-	  access) args="access --corner ss --at vdd=0.9";; \
+	  access) args="access --corner ss --at vdd=0.9"; own=;; \
 	  column_mc_ss) args="column_mc --corner ss --samples 2 --at first_sample=193,74";; \
 	  column_mc_ff) args="column_mc --corner ff --samples 2 --at first_sample=27,161";; \
 	  *) echo "accuracy: no bench $$bench"; exit 1;; \
 	esac; \
 	case $$setting in \
-	  ci) set="";; \
-	  reference) set="--at tstep=50p -D reltol=1e-5";; \
-	  step) set="--at tstep=0.2n";; \
-	  reltol) set="-D reltol=1e-3";; \
+	  before) step=; reltol=1e-4;; \
+	  reference) step=50p; reltol=1e-5;; \
+	  step) step=0.2n; reltol=;; \
+	  reltol) step=; reltol=1e-3;; \
+	  halfstep) step=50p; reltol=;; \
+	  tightreltol) step=; reltol=1e-5;; \
+	  midreltol) step=; reltol=3e-5;; \
+	  modreltol) step=; reltol=3e-4;; \
 	  *) echo "accuracy: no setting $$setting"; exit 1;; \
 	esac; \
+	set="$${step:+--at tstep=$$step} $${reltol:+-D reltol=$$reltol}"; \
+	[ -n "$$own" ] && [ -n "$$reltol" ] && set="$$set --at reltol=$$reltol"; \
 	/usr/bin/time -f "cpu_s %U %S wall_s %e" -o $@.part signoff sim signoff/annpred.toml $$args $$set -j 1 \
 	  --out $(ACC_OUT)/$$run > $(ACC_OUT)/$$run.log 2>&1; rc=$$?; \
 	echo "rc $$rc" >> $@.part; cat $@.part >> $(ACC_OUT)/$$run.log; mv $@.part $@; \

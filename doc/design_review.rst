@@ -355,12 +355,18 @@ run at one corner on 2026-12-25 on the fourth design; "CI run" here is the CI ru
        the split of the generator's energy are in doc/failures/predictor-power.rst: on the third design the
        routed netlist draws 307.9 uW at N = 4 where the synth netlist drew 179.4 uW.
    * - R24
-     - No run shows the long benches converged.
+     - No run showed the long benches converged.
      - serious
-     - Each long bench to be compared with a reference at half its step and reltol 1e-5 at its worst corner.
-     - Not built yet (pending simulation_accuracy). One trial: predictor_gates on the image case's first eight
-       reads at ss gave 0 PRED errors both at CI's setting and at the reference's, which took 1,185 s against
-       434 s; a 0.5 ns maximum step, tried on the same deck to save time, took 513 s and was not taken.
+     - Each long bench (image, power, power_n0, energy, access, column_mc) ran at its worst corner at the setting
+       from before, at a reference (50 ps, reltol 1e-5) and at cheaper settings (``make accuracy``); CI takes the
+       cheapest setting within 1% on timing and energy, 5 mV on a margin and equal counts, and column_mc, whose
+       setting missed, is tightened to reltol 3e-5. The step is each deck's parameter tstep and reltol signoff's
+       variable, or the bench's own where it takes one.
+     - doc/simulation-accuracy.rst, from the runs of ``make accuracy`` on 2026-12-25 (build/accuracy/BENCH-SETTING)
+       and tests/test_accuracy_table.py. image runs at reltol 3e-4, power and energy at 1e-3 and access at a 0.2 ns step,
+       each within tolerance of its reference; column_mc's least-margin samples lay up to 6.6 mV from the
+       reference at 1e-4 and within 1.7 mV at 3e-5. The earlier trial on predictor_gates (0 PRED errors at CI's
+       setting and at the reference's, in 434 s against 1,185 s) stands beside it.
    * - R25
      - Power at N = 0 as a project row could neither start early nor stand as the macro's figure, and a 50% stream
        at N = 0 could hold PRED still.
@@ -386,8 +392,13 @@ run at one corner on 2026-12-25 on the fourth design; "CI run" here is the CI ru
    * - R27
      - The datasheet asked for curves that no run makes.
      - serious
-     - Each curve to come from the run that made it.
-     - Not built yet (pending datasheet).
+     - doc/datasheet_plots.py draws each curve from the run that made it and names that run and whether it shows
+       the model or transistors: signoff's spec/values.csv of the CI run, the energy bench's run of ``make
+       accuracy``, the model's sweep (doc/model_sweep.md), the bitcell's butterfly bench (tb/snm_curves.sp, run by
+       ``make plots``) and the access runs of ``make crossings``. Power against N has transistor points at N = 0
+       and 4 only, and says that N = 1 to 3 were not simulated; the model's line is the core alone.
+     - tests/test_datasheet_plots.py (each reader's known answer, a missing file, row or heading, a garbled
+       number); the plots in doc/datasheet.md, from ``make plots`` on the runs that each caption names.
    * - R28
      - The read checker never judged a read in a case's last cycle.
      - serious

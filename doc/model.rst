@@ -145,7 +145,7 @@ word in use. model/sweep_table.py types the result out as doc/model_sweep.md, wh
 synthetic; real pixel statistics are not swept, and N matters in them only through how often PRED changes.
 
 The model against the transistor points at tt (model values from the parameters of the ``make sweep`` run on
-commit da0d08d; transistor figures from the CI run of commit afdafb3, which gave the energy bench's and access
+commit 29f48c8, with the DOUT deck strobed by the control's own drivers; transistor figures from the CI run of commit afdafb3, which gave the energy bench's and access
 bench's figures of the CI run of commit 373ae21 again):
 
 .. list-table::

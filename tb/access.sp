@@ -39,9 +39,9 @@ xbuf_p7 P7 stim_p_low vbench 0 sg13g2_buf_2
 * The output latches start holding the pred word, as the read before would leave them, and the data latches (open
 * only in a write) DL = 0: .ic lines in the stimulus include, from the case's dout and data_latch.
 * The run ends just past the idle cycle's rising edge, which closes the second read's window.
-* The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
-* figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
-.param tstep=0.1n
+* The print step, which ngspice also takes as the largest time step: 0.2 ns, where the access time lies within 0.5%
+* of a reference at 50 ps and reltol 1e-5, in 15% less CPU than at 0.1 ns (doc/simulation-accuracy.rst).
+.param tstep=0.2n
 .tran {tstep} {(cycles-0.4)*tclk}
 
 * clock pin edge of the read in cycle 0

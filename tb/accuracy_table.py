@@ -9,9 +9,13 @@ from pathlib import Path
 
 SETTINGS = {
     "reference": "half step, reltol 1e-5",
-    "ci": "CI: 0.1 ns, reltol 1e-4",
+    "before": "before: 0.1 ns, reltol 1e-4",
     "step": "0.2 ns step",
     "reltol": "reltol 1e-3",
+    "halfstep": "50 ps step",
+    "tightreltol": "reltol 1e-5",
+    "midreltol": "reltol 3e-5",
+    "modreltol": "reltol 3e-4",
 }
 BENCHES = ["image", "power", "power_n0", "energy", "access", "column_mc_ss", "column_mc_ff"]
 
@@ -28,7 +32,7 @@ KINDS = {
 }
 RELATIVE = {"time": 0.01, "power": 0.01, "energy": 0.01}
 MARGIN_MV = 5.0
-SETTING_TOKEN = re.compile(r"\s*\btstep=\S+")
+SETTING_TOKEN = re.compile(r"\s*\b(?:tstep|reltol)=\S+")
 
 
 class AccuracyError(RuntimeError):
@@ -100,9 +104,15 @@ def compare(runs):
     if "reference" not in runs:
         raise AccuracyError("no reference run")
     reference = judged(runs["reference"])
+    if not reference:
+        raise AccuracyError("the reference run gave no figure")
     misses = {}
     for setting, values in runs.items():
         judged(values)
+        if not values and setting != "reference":
+            # a run that gave no figure (a simulation that stopped) agrees with nothing
+            misses[setting] = [("every figure", "", "none: the run gave no figure")]
+            continue
         if set(values) != set(reference):
             missing = sorted(set(reference) ^ set(values))
             raise AccuracyError(f"{setting}: not the reference's figures: {missing[0][0]} at {missing[0][1]}")
@@ -114,12 +124,21 @@ def compare(runs):
     return misses
 
 
+# a setting counts as cheaper than CI's only when it saves this share of CPU, since runs of one deck beside others on
+# a loaded machine differ by several percent
+SAVING = 0.10
+
+
 def cheapest(misses, cpu):
-    """The setting with the least CPU among those with no miss, the reference aside unless it is alone."""
+    """The setting with the least CPU among those with no miss, the reference aside unless it is alone; the setting
+    from before the study stays where it agrees and no other saves SAVING of its time."""
     agreeing = [setting for setting, missed in misses.items() if not missed and setting != "reference"]
     if not agreeing:
         return "reference"
-    return min(agreeing, key=lambda setting: (cpu[setting], setting))
+    best = min(agreeing, key=lambda setting: (cpu[setting], setting))
+    if "before" in agreeing and cpu[best] > (1 - SAVING) * cpu["before"]:
+        return "before"
+    return best
 
 
 def table(runs, cpu, codes):
@@ -133,8 +152,8 @@ def table(runs, cpu, codes):
         reference = runs["reference"][key]
         cells = list(key)
         for setting in settings:
-            value = runs[setting][key]
-            cells.append(f"{value:.6g}" if setting == "reference" else
+            value = runs[setting].get(key)
+            cells.append("none" if value is None else f"{value:.6g}" if setting == "reference" else
                          f"{value:.6g} ({differs(KINDS[key[0]], value, reference)[0]})")
         body.append(cells)
     body.append(["CPU (s)", ""] + [f"{cpu[setting]:,.0f}" + ("" if codes[setting] == 0 else f" (rc {codes[setting]})")
@@ -155,7 +174,7 @@ def bench_runs(folder, bench):
     runs, cpu, codes = {}, {}, {}
     for setting in SETTINGS:
         run = Path(folder) / f"{bench}-{setting}"
-        if not run.exists() and setting != "reference" and setting != "ci":
+        if not run.exists() and setting not in ("reference", "before"):
             continue
         runs[setting] = read_values(run / "spec" / "values.csv")
         cpu[setting], codes[setting] = read_cpu(Path(folder) / f"{bench}-{setting}.time")

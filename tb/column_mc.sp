@@ -65,6 +65,10 @@ xbuf_pred P7 stim_pred vbench 0 sg13g2_buf_2
 * The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
 * figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
 .param tstep=0.1n
+* reltol 3e-5 over signoff's 1e-4: at 1e-4 the margins of the least-margin samples lay up to 6.6 mV from the
+* reference's, and 3e-5 is the cheapest setting within 5 mV of it at both corners (doc/simulation-accuracy.rst);
+* a run given --at reltol=X takes X
+.option reltol=3e-5
 .tran {tstep} {6*tclk}
 
 * writes, judged a quarter of the high phase before the falling edge and at the next rising edge

@@ -43,6 +43,11 @@ xbuf_p7 P7 stim_p_low vbench 0 sg13g2_buf_2
 * The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
 * figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
 .param tstep=0.1n
+* reltol 1e-3 over signoff's 1e-4: the energy bench's figures agree with the reference within their tolerance at
+* it, in two thirds of the CPU time (doc/simulation-accuracy.rst). The control block sets it, since an option
+* takes no parameter, so that a run given --at reltol=X takes X.
+.param reltol=1e-3
+.csparam reltol_run={reltol}
 .tran {tstep} {(cycles-0.4)*tclk}
 
 * charge over the reads of rows 1 and 2 (100%, cycles 1 and 2) and 4 and 5 (0%, cycles 4 and 5)
@@ -60,6 +65,7 @@ xbuf_p7 P7 stim_p_low vbench 0 sg13g2_buf_2
 .control
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) i(vcore) i(vcell)
+option reltol=$&reltol_run
 run
 set wr_singlescale
 set wr_vecnames

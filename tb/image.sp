@@ -93,6 +93,10 @@ xbuf_pred7 PRED7 rtl_pred7 vdd 0 sg13g2_buf_2
 * The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
 * figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
 .param tstep=0.1n
+* reltol 3e-4 over signoff's 1e-4: the cheapest setting whose figures agree with the reference at tt and at fs
+* (1e-3 moves pred_margin at fs by 1.03%), in three quarters of the CPU time (doc/simulation-accuracy.rst); a run
+* given --at reltol=X takes X
+.option reltol=3e-4
 .tran {tstep} {(cycles-0.4)*tclk}
 
 .control

@@ -138,9 +138,15 @@ def dout_sources(core, vdd, tolerance=1e-3):
 
 # decks
 
+# Each bench's reltol where it is not signoff's own, on both its decks (doc/simulation-accuracy.rst): power agrees
+# with its reference at 1e-3 in half the time; power_n0's generator deck stops on a time step too small there
+RELTOL = {"power": "1e-3"}
+
+
 def deck_in_folder(template, bench, folder):
     """The template with BENCH in its include names replaced by the bench's name and every include path made
-    absolute: the run folder's own files (BENCH_dout.inc) where they are there, tb/ otherwise."""
+    absolute: the run folder's own files (BENCH_dout.inc) where they are there, tb/ otherwise; with the bench's own
+    reltol, if it has one, before its .tran line."""
     lines = []
     for line in template.read_text().split("\n"):
         match = INCLUDE.match(line)
@@ -152,6 +158,11 @@ def deck_in_folder(template, bench, folder):
                 raise PowerError(f"{template}: no file {name}")
             line = f"{match[1]}{path}{match[3]}"
         lines.append(line)
+    if bench in RELTOL:
+        runs = [index for index, line in enumerate(lines) if line.lower().startswith(".tran ")]
+        if len(runs) != 1:
+            raise PowerError(f"{template}: not one .tran line for the bench's reltol")
+        lines.insert(runs[0], f".option reltol={RELTOL[bench]}")
     out = folder / f"{template.stem}_{bench}.sp"
     out.write_text("\n".join(lines))
     return out

@@ -69,11 +69,21 @@ def assemble(bench, deck_path, header, netlist, loads_path):
 def restated(lines, header):
     """The deck's lines with the header's .param lines (the supply and each --at parameter) stated again before its
     .end, so that they win over the deck's own defaults of the same names, as signoff does for a deck bench: ngspice
-    takes the last definition of a parameter."""
+    takes the last definition of a parameter. A run given --at reltol=X (SIGNOFF_RELTOL) ends with .option reltol=X,
+    which wins over a deck's own reltol as the last option of its name does."""
     try:
         given = [line.strip() for line in Path(header).read_text().split("\n") if PARAM.match(line)]
     except OSError as error:
         raise SliceError(f"{header}: {error.strerror}") from None
+    reltol = os.environ.get("SIGNOFF_RELTOL")
+    if reltol is not None:
+        try:
+            value = float(reltol)
+        except ValueError:
+            value = 0.0
+        if not 0 < value < 0.1:
+            raise SliceError(f"reltol {reltol!r} is not a number between 0 and 0.1")
+        given.append(f".option reltol={value:g}")
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     at = ends[-1] if ends else len(lines)
     if not given:

@@ -414,3 +414,27 @@ def test_run_deck_reads_the_measures_that_an_edit_adds(decks, monkeypatch):
     with pytest.raises(run_power.PowerError, match="the measure reg_uw has no value"):
         run_power.run_deck("power_groups", tb / "power_predictor.sp", "power_n0", folder, None, None,
                            lambda text: text + ".meas tran reg_uw param='1'\n")
+
+
+def test_deck_in_folder_sets_the_bench_reltol(decks, monkeypatch):
+    """A bench with a reltol of its own gets it on the line before .tran; one without keeps signoff's."""
+    tb, folder = decks
+    (tb / "power_predictor.sp").write_text(TEMPLATE + ".tran {tstep} 10n\n.end\n")
+    monkeypatch.setattr(run_power, "RELTOL", {"power_n0": "1e-3"})
+    lines = run_power.deck_in_folder(tb / "power_predictor.sp", "power_n0", folder).read_text().split("\n")
+    assert lines[-4:-2] == [".option reltol=1e-3", ".tran {tstep} 10n"]
+    monkeypatch.setattr(run_power, "RELTOL", {"power": "1e-3"})
+    text = run_power.deck_in_folder(tb / "power_predictor.sp", "power_n0", folder).read_text()
+    assert "reltol" not in text
+
+
+def test_deck_in_folder_needs_one_tran_for_a_reltol(decks, monkeypatch):
+    tb, folder = decks
+    monkeypatch.setattr(run_power, "RELTOL", {"power_n0": "1e-3"})
+    with pytest.raises(run_power.PowerError, match="not one .tran line"):
+        run_power.deck_in_folder(tb / "power_predictor.sp", "power_n0", folder)
+
+
+def test_reltol_of_the_benches():
+    """power takes 1e-3 and power_n0 signoff's own (doc/simulation-accuracy.rst)."""
+    assert run_power.RELTOL == {"power": "1e-3"}

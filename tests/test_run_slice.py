@@ -251,3 +251,25 @@ def test_sample_header_fails(bench, monkeypatch, first, seed, header, reason):
     monkeypatch.setenv("SIGNOFF_SEED", seed)
     with pytest.raises(run_slice.SliceError, match=reason):
         run_slice.sample_header(run / "header.spice", run)
+
+
+def test_given_reltol_comes_last(bench, monkeypatch):
+    """A deck's own reltol gives way to --at reltol=X: the option is stated after it, before .end."""
+    decks, run = bench
+    (decks / "rc.sp").write_text(DECK.replace(".tran 1p 5n", ".option reltol=1e-3\n.tran 1p 5n"))
+    monkeypatch.setenv("SIGNOFF_RELTOL", "1e-05")
+    text = run_slice.assemble("rc", decks / "rc.sp", run / "header.spice", run / "cells.spice", run / "rc_loads.inc")
+    lines = text.strip().split("\n")
+    assert lines[-2:] == [".option reltol=1e-05", ".end"]
+    assert lines.index(".option reltol=1e-3") < lines.index(".option reltol=1e-05")
+    monkeypatch.delenv("SIGNOFF_RELTOL")
+    text = run_slice.assemble("rc", decks / "rc.sp", run / "header.spice", run / "cells.spice", run / "rc_loads.inc")
+    assert ".option reltol=1e-05" not in text
+
+
+@pytest.mark.parametrize("reltol", ["0", "1", "abc", "nan"])
+def test_given_reltol_garbled(bench, monkeypatch, reltol):
+    decks, run = bench
+    monkeypatch.setenv("SIGNOFF_RELTOL", reltol)
+    with pytest.raises(run_slice.SliceError, match="not a number between"):
+        run_slice.assemble("rc", decks / "rc.sp", run / "header.spice", run / "cells.spice", run / "rc_loads.inc")

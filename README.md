@@ -5,7 +5,8 @@ engine. A word holds two 8-bit pixels. Every bit is a 10T cell whose two read st
 and predB lines instead of ground, so a read bitline discharges only when the stored bit differs from the
 predictor bit. The predictor generator, a small synthesised block, sets the predictor to the rounded average of
 the pixels read in the last window of 2^N reads, and predictor bit b serves columns b and b+8. When stored pixels
-are close to the recent average, most columns move nothing on a read.
+are close to the recent average, most columns move nothing on a read. The datasheet, doc/datasheet.md, gives the
+macro's pins, timing, operating conditions, every row of the specification at each corner and its main curves.
 
 The scheme is the prediction-based reduced bit-line switching of Sinangil and Chandrakasan, "An
 Application-Specific SRAM Design Using Output Prediction to Reduce Bit-Line Switching Activity and Statistically
@@ -174,9 +175,9 @@ correct-prediction rate, N and supply (doc/model_sweep.md, synthetic streams). T
 (rtl/flow/) gives DOUT an input delay of 6.04 ns for setup and 1.40 ns for hold, the image bench's latest DOUT at
 ss (dout_last_ns) and earliest at ff (dout_first_ns); its worst setup path starts at RE.
 Each block's shortest bench was also run once at the crossings of the supply and temperature ranges (ss and ff at
-0.9 V and 85 C, ss at 0.9 V and 0 C, ff at 1.32 V and 0 C), outside CI: every row held (doc/crossings.rst). Those
-runs were on schematics with estimated wire loads, before the array was drawn, and were not rerun on the
-extraction.
+0.9 V and 85 C, ss at 0.9 V and 0 C, ff at 1.32 V and 0 C), outside CI, first on schematics with estimated wire
+loads and again on the extracted array with the access bench and the model's access time added: every row held at
+every point in both sets (doc/crossings.rst).
 
 ## Running it
 
@@ -212,6 +213,10 @@ gates simulates that netlist. `make flow` judges the routed run's slack at the s
 route again (rtl/flow/). `make cases` types the power benches' streams out from the generator's reference
 (tests/cases/power_streams.py). `make sweep` runs the model's parameter decks at four supplies and the model on synthetic
 streams, outside CI, and types out doc/model_sweep.md (doc/model.rst describes the model and its benches).
+`make accuracy` runs each long bench at its worst corner at CI's settings, at a reference setting and at two cheaper
+ones, outside CI, and tb/accuracy_table.py types out its tables (doc/simulation-accuracy.rst). `make plots` runs the
+bitcell's butterfly bench and draws the datasheet's curves (doc/datasheet_plots.py) from the runs it is given; it
+needs matplotlib (`python3 -m pip install matplotlib`), which neither CI nor the tests use.
 `make layout` draws the array into build/layout/array.gds and `make pictures` renders doc/layout_array.png and
 doc/layout_bitcell.png from it; `make kit_rules` measures LU.b and the wide-line spacing on it. `make crossings` runs each block's shortest bench once at the crossings of the supply and temperature ranges
 (outside CI; doc/crossings.rst).
