@@ -8,7 +8,9 @@ gave the same figures for every row that it had. Rows R1, R4, R11, R17, R18, R22
 round's rows give the runs of 2026-12-25 on the generator's fourth design, which they name: `signoff sim` runs at
 one corner and the CI run of commit 3b81b1c. The array is drawn and
 extracted there: every bench that holds the array simulates its extraction with the periphery as schematic, and
-the column slices take the extracted line loads.
+the column slices take the extracted line loads. The long benches have since moved to the settings that the
+convergence study chose (R24), which moved their figures by less than the study's tolerances; the README gives them
+from the CI run of commit 26a44d9.
 
 First review
 ------------
@@ -365,8 +367,10 @@ run at one corner on 2026-12-25 on the fourth design; "CI run" here is the CI ru
      - doc/simulation-accuracy.rst, from the runs of ``make accuracy`` on 2026-12-25 (build/accuracy/BENCH-SETTING)
        and tests/test_accuracy_table.py. image runs at reltol 3e-4, power and energy at 1e-3 and access at a 0.2 ns step,
        each within tolerance of its reference; column_mc's least-margin samples lay up to 6.6 mV from the
-       reference at 1e-4 and within 1.7 mV at 3e-5. The earlier trial on predictor_gates (0 PRED errors at CI's
-       setting and at the reference's, in 434 s against 1,185 s) stands beside it.
+       reference at 1e-4 and within 1.7 mV at 3e-5. The CI run of commit 26a44d9, the first at these settings,
+       gave the study's figures at each and took 42.7 minutes on 8 cores; the settings did not pay for time in all,
+       since column_mc's tightening took what the others saved. The earlier trial on predictor_gates (0 PRED errors
+       at CI's setting and at the reference's, in 434 s against 1,185 s) stands beside it.
    * - R25
      - Power at N = 0 as a project row could neither start early nor stand as the macro's figure, and a 50% stream
        at N = 0 could hold PRED still.

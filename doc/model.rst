@@ -66,8 +66,10 @@ to 8 about half of DOUT's bits toggle each read (64 transitions in all). The mod
 error; tb/measure/check_reads.py judges every read's 16 DOUT bits of the core's run. The locked row model_energy
 holds the error within 15% at tt, its one point.
 
-The CI run of commit afdafb3 (extracted array, periphery as schematic, 1.2 V, 699 s a run under CI's load; the same
-figures came from ``signoff sim signoff/annpred.toml model --corner tt`` on commit da0d08d):
+The CI run of commit 26a44d9 (extracted array, periphery as schematic, 1.2 V, 574 s under CI's load), with the DOUT
+deck strobed by the control's own latch drivers; every value but E_dout and the model's energy is as in the CI run of
+commit afdafb3, whose DOUT deck strobed through bench buffers and gave E_dout 14.6 fJ and a model of 7.600 pJ
+(1.06%):
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +81,7 @@ figures came from ``signoff sim signoff/annpred.toml model --corner tt`` on comm
    * - E_column
      - 54.8 fJ
    * - E_dout
-     - 14.6 fJ (the pred select's own swing, 2.2 fJ, taken off)
+     - 14.7 fJ (the pred select's own swing, 2.2 fJ, taken off)
    * - E_flip
      - 54.8 fJ
    * - t_wordline, t_bitline, t_sense
@@ -87,9 +89,9 @@ figures came from ``signoff sim signoff/annpred.toml model --corner tt`` on comm
    * - Core on the stream, 8 reads
      - 7.520 pJ (0.940 pJ a read), no wrong read and no DOUT glitch
    * - Model on the stream: 64 mispredicted columns, 64 DOUT transitions, 8 flips
-     - 7.600 pJ (0.950 pJ a read)
+     - 7.608 pJ (0.951 pJ a read)
    * - Error
-     - 1.06% over the core (model_energy, at most 15%)
+     - 1.17% over the core (model_energy, at most 15%)
 
 The model's access time
 -----------------------
@@ -126,7 +128,9 @@ every corner at 0.9 V, and the project row model_access holds the model's access
      - 3.87 ns
      - 3.83 ns
 
-The decks' sum runs 0.3 to 1.9% over the access bench. Most of the difference is the predictor's inputs on DOUT,
+The decks' sum runs 0.3 to 1.9% over the access bench. In the CI run of commit 26a44d9, with the access bench at the
+0.2 ns step that the convergence study chose (doc/simulation-accuracy.rst), the decks give the same times and the
+bench 3.99, 5.98, 2.83, 4.19 and 3.83 ns, so the sum runs 0.3 to 2.3% over it. Most of the difference is the predictor's inputs on DOUT,
 which the sense deck carries and the core-only access bench does not: without them the sense deck gave 0.575 ns at
 tt and 0.849 ns at ss (the decks run through tb/run_slice.py outside signoff, on the CI run's netlist of commit
 373ae21).
@@ -145,8 +149,8 @@ word in use. model/sweep_table.py types the result out as doc/model_sweep.md, wh
 synthetic; real pixel statistics are not swept, and N matters in them only through how often PRED changes.
 
 The model against the transistor points at tt (model values from the parameters of the ``make sweep`` run on
-commit 29f48c8, with the DOUT deck strobed by the control's own drivers; transistor figures from the CI run of commit afdafb3, which gave the energy bench's and access
-bench's figures of the CI run of commit 373ae21 again):
+commit 29f48c8, with the DOUT deck strobed by the control's own drivers; transistor figures from the CI run of
+commit 26a44d9, with each bench at the setting that the convergence study chose):
 
 .. list-table::
    :header-rows: 1
@@ -156,12 +160,12 @@ bench's figures of the CI run of commit 373ae21 again):
      - Transistors
    * - 0.9 V, read of a correctly predicted word, DOUT unchanged (energy bench's fixed part)
      - 0.190 pJ
-     - 0.188 pJ (energy bench, extracted array)
+     - 0.190 pJ (energy bench, extracted array)
    * - 0.9 V, read of the pred word's complement, DOUT unchanged (16 mispredicted columns)
      - 0.667 pJ (0.190 + 16 x 0.0298)
-     - 0.653 pJ (energy bench, extracted array)
+     - 0.656 pJ (energy bench, extracted array)
    * - 1.2 V, the comparison stream (50%, distinct words, one PRED change)
-     - 0.950 pJ a read
+     - 0.951 pJ a read
      - 0.940 pJ a read (model bench)
    * - Read access, 0.9 V
      - 4.03 ns

@@ -91,43 +91,44 @@ PRED    ===== window k ===============================X=== window k+1 ===
 | Input setup to CLK rising (A, RE, WE, DIN) | t_su | 1.0 | | ns | every corner |
 | Input hold after CLK rising | t_h | 0.5 | | ns | every corner; the latches close within 0.26 ns |
 | CLK rising to valid DOUT, mispredicted read | t_access | | 5.98 | ns | 0.9 V, ss; the specification's limit is 8 ns |
-| CLK rising to the first DOUT change | t_dout_min | 1.40 | | ns | 1.32 V, ff |
+| CLK rising to the first DOUT change | t_dout_min | 1.38 | | ns | 1.32 V, ff; the image bench's earliest DOUT (1.40 ns at reltol 1e-4, which the flow's hold constraint takes) |
 | CLK falling to PRED settled | | | 3.0 | ns | 100 MHz; the flow's output constraint (2.0 ns before the next rising edge), met at its slow and fast libraries |
 
-A correctly predicted bit of DOUT settles earlier than t_access, when the output latch opens; a read never moves a
-DOUT bit more than once. The predictor generator adds both pixels of DOUT on the rising edge after each read and
-loads PRED on the falling edge after the window's last add, so a window's PRED is in use from the read after the
-window closes. NSEL is static in use; a change takes effect at the next window.
+Every DOUT bit settles when the replica column's strobe opens the output latches, so a correctly predicted bit
+settles no later than a mispredicted one, and a read never moves a DOUT bit more than once. The predictor generator
+adds both pixels of DOUT on the rising edge after each read and loads PRED on the falling edge after the window's
+last add, so a window's PRED is in use from the read after the window closes. NSEL is static in use; a change takes
+effect at the next window.
 
 ## Characteristics
 
 Every row of the specification, with its limit and its figure at each corner where it is set. "Extracted" means
 the bench simulates the drawn array's extraction (capacitance only) with the periphery as schematic; "slice on
 extracted loads" means a slice of the column whose lines carry the extracted array's capacitances; "schematic" means
-no part of the bench is drawn. Every figure comes from the CI run of commit 3b81b1c (a clean clone, `bash .ci/run`,
+no part of the bench is drawn. Every figure comes from the CI run of commit 26a44d9 (a clean clone, `bash .ci/run`,
 2026-12-25) unless the row names another run.
 
 | Row (specification) | Limit | tt | ss | ff | sf | fs | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| Read access, clock to valid data, mispredicted read, 0.9 V | at most 8 ns | 3.99 ns | 5.98 ns | 2.84 ns | 4.21 ns | 3.83 ns | extracted | met |
-| Read energy at 100% over 0% correct prediction, 0.9 V, tt | at most 0.6 (stretch 0.5) | 0.288 (0.188 pJ over 0.653 pJ) | | | | | extracted | met, stretch met |
+| Read access, clock to valid data, mispredicted read, 0.9 V | at most 8 ns | 3.99 ns | 5.98 ns | 2.83 ns | 4.19 ns | 3.83 ns | extracted | met |
+| Read energy at 100% over 0% correct prediction, 0.9 V, tt | at most 0.6 (stretch 0.5) | 0.289 (0.190 pJ over 0.656 pJ) | | | | | extracted | met, stretch met |
 | Read and write failures, worst column, 200 mismatch samples, 0.9 V cold-slow and 1.32 V hot-fast | 0 | | 0 of 200 | 0 of 200 | | | slice on extracted loads | met |
 | Hold SNM, mean minus 4 sigma, 0.9 V (100 samples a corner) | at least 120 mV | 329.5 mV | 373.1 mV | 258.0 mV | 353.0 mV | 267.5 mV | schematic (one cell) | met |
 | Array leakage per bit, 1.32 V, ff, 85 C, both data states | at most 2 nA | | | 1.51 nA | | | extracted | met |
 | 16-row image written and read back, errors | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| Power, 100 MHz, 1.2 V, tt, 50% correct prediction, predictor included, N = 4 | at most 150 uW | 328.9 uW | | | | | extracted, the generator routed | **not met** |
-| The same at N = 0 | at most 150 uW | 267.1 uW | | | | | extracted, the generator routed | **not met** |
-| Model against transistors, read energy, tt | within 15% | 1.06% | | | | | model against extracted | met |
+| Power, 100 MHz, 1.2 V, tt, 50% correct prediction, predictor included, N = 4 | at most 150 uW | 328.4 uW | | | | | extracted, the generator routed | **not met** |
+| The same at N = 0 | at most 150 uW | 267.0 uW | | | | | extracted, the generator routed | **not met** |
+| Model against transistors, read energy, tt | within 15% | 1.17% | | | | | model against extracted | met |
 
 The margins behind the mismatch row, and the other figures that the sign-off holds:
 
 | Figure | Limit | Value | Where | From |
 |---|---|---|---|---|
-| Miss margin: a mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 200.1 mV (ss), 640.8 mV (ff) | ss, ff | slice on extracted loads |
-| Hit margin: a correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 563.8 mV (ss), 582.6 mV (ff) | ss, ff | slice on extracted loads |
+| Miss margin: a mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 195.5 mV (ss), 639.2 mV (ff) | ss, ff | slice on extracted loads |
+| Hit margin: a correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 564.0 mV (ss), 587.2 mV (ff) | ss, ff | slice on extracted loads |
 | Input latches closed after the clock pin rises | at most 0.3 ns | 0.07 to 0.26 ns | five corners | slice on extracted loads |
 | Written wordline low to the input latches reopening | at least 0.2 ns | 0.62 to 2.31 ns | five corners | slice on extracted loads |
-| Read wordline low to a pred line moving | at least 0 ns | 5.23 to 8.12 ns | five corners | extracted |
+| Read wordline low to a pred line moving | at least 0 ns | 5.27 to 8.07 ns | five corners | extracted |
 | Whole core leakage, idle, worse data state | at most 5 uA (stretch) | 1.37 uA | ff | extracted |
 | Model's access time, 0.9 V | at most 8 ns | 2.89 to 6.00 ns | five corners | model from block decks |
 | Predictor generator's own power, N = 4 and N = 0 | at most 85 uW (budget, stretch) | 229.3 and 151.4 uW | tt | routed netlist with its wire |
@@ -137,8 +138,8 @@ The margins behind the mismatch row, and the other figures that the sign-off hol
 
 | N | Total | Core | Predictor generator | PRED bits flipped a read | Run |
 |---|---|---|---|---|---|
-| 0 | 267.1 uW | 115.7 uW | 151.4 uW | 2 | CI run of commit 3b81b1c, power_n0 |
-| 4 | 328.9 uW | 99.6 uW | 229.3 uW | 0.3125 | CI run of commit 3b81b1c, power |
+| 0 | 267.0 uW | 115.7 uW | 151.4 uW | 2 | CI run of commit 26a44d9, power_n0 |
+| 4 | 328.4 uW | 99.1 uW | 229.3 uW | 0.3125 | CI run of commit 26a44d9, power |
 
 Both at 100 MHz, 1.2 V, tt, a read every cycle on a stream with 50% of the bits correctly predicted. N = 1 to 3
 were not simulated on transistors. The model, which covers the core alone, gives the core 133.6, 112.3, 100.7,
@@ -171,7 +172,7 @@ is 194.8 mV.
 
 ## Not met and not characterised
 
-- **Power.** 328.9 uW at N = 4 and 267.1 uW at N = 0 against 150 uW. The predictor generator alone needs about
+- **Power.** 328.4 uW at N = 4 and 267.0 uW at N = 0 against 150 uW. The predictor generator alone needs about
   120 uW at N = 4 and 130 uW at N = 0 at its floor in this kit, and the core about 91 and 100 uW, so the row is out
   of reach with this architecture at 1.2 V (doc/failures/predictor-power.rst, with four recorded attempts).
 - **Periphery layout.** Only the array is drawn. The periphery's figures use estimated wire loads, and the
