@@ -93,14 +93,14 @@ The array alone, wordlines low and bitlines precharged, in both data states (fir
 its extraction). The leakage row is specified at ff 1.32 V 85 C, where CI measures 1.51 nA a bit on the extraction;
 every point below is lower, and both states held at every point in both sets.
 
-============== ===================================== =========
-Point          leak_per_bit_na (nA), schematic, drawn Rows
-============== ===================================== =========
-ss 0.9 V 0 C   0.0012, 0.0014                        all met
-ff 0.9 V 85 C  1.132, 1.137                          all met
-ss 0.9 V 85 C  0.0123, 0.0126                        all met
-ff 1.32 V 0 C  0.0949, 0.1186                        all met
-============== ===================================== =========
+============== ======================================= =========
+Point          leak_per_bit_na (nA), schematic, drawn  Rows
+============== ======================================= =========
+ss 0.9 V 0 C   0.0012, 0.0014                          all met
+ff 0.9 V 85 C  1.132, 1.137                            all met
+ss 0.9 V 85 C  0.0123, 0.0126                          all met
+ff 1.32 V 0 C  0.0949, 0.1186                          all met
+============== ======================================= =========
 
 Bitcell hold SNM
 ----------------
@@ -150,16 +150,16 @@ unselected wordlines merged (doc/column-slice.rst). signoff takes no single mism
 the time from the clock pin to the output latches opening. The first set is on the estimated loads (the column_mc
 deck of commit 421a5ed), the second on the extracted array's loads.
 
-================= ======= ======== ================ ================ ================ ===================
-Point             Samples Failures Miss margin (mV) Hit margin (mV)  Write margin (mV) Strobe (ns)
-                                   estimated, drawn estimated, drawn drawn
-================= ======= ======== ================ ================ ================ ===================
-ss 0.9 V 0 C      2       0, 0     187.7, 201.3     577.4, 571.3     900              4.16-4.53, 4.82-5.23
-ff 0.9 V 85 C     2       0, 0     370.1, 381.4     443.1, 437.8     900              2.05-2.15, 2.37-2.49
-ss 0.9 V 85 C     2       0, 0     290.4, 300.1     524.2, 517.1     900              4.00-4.29, 4.63-4.96
-ff 1.32 V 0 C     2       0, 0     597.4, 613.0     638.9, 630.7     1320             0.95-0.98, 1.10-1.13
-ff 0.9 V 85 C     20      0, 0     370.1, 381.4     439.9, 433.6     900              2.05-2.28, 2.37-2.65
-================= ======= ======== ================ ================ ================ ===================
+================= ======= ======== ================= ================= ================= =====================
+Point             Samples Failures Miss margin (mV)  Hit margin (mV)   Write margin (mV) Strobe (ns)
+                                   estimated, drawn  estimated, drawn  drawn             estimated, drawn
+================= ======= ======== ================= ================= ================= =====================
+ss 0.9 V 0 C      2       0, 0     187.7, 201.3      577.4, 571.3      900               4.16-4.53, 4.82-5.23
+ff 0.9 V 85 C     2       0, 0     370.1, 381.4      443.1, 437.8      900               2.05-2.15, 2.37-2.49
+ss 0.9 V 85 C     2       0, 0     290.4, 300.1      524.2, 517.1      900               4.00-4.29, 4.63-4.96
+ff 1.32 V 0 C     2       0, 0     597.4, 613.0      638.9, 630.7      1320              0.95-0.98, 1.10-1.13
+ff 0.9 V 85 C     20      0, 0     370.1, 381.4      439.9, 433.6      900               2.05-2.28, 2.37-2.65
+================= ======= ======== ================= ================= ================= =====================
 
 The extracted loads slow the strobe by about a sixth and move both margins by under 14 mV. Every row of the slice
 is met at every point. The least hit margin of all is at ff 0.9 V 85 C (433.6 mV over 20 samples), where the
@@ -174,14 +174,14 @@ from its three delay decks on the extracted loads, each at 0.9 V where its row i
 information. Neither was run at the crossings on schematics. Every read was right and no DOUT bit moved in the
 bench's second read at any point.
 
-============== ============== ================= ==================== =======
+============== ============== ================= ====================== =======
 Point          read_access    model_access      Model over transistors Rows
-============== ============== ================= ==================== =======
-ss 0.9 V 0 C   5.980 ns       5.997 ns          +0.3%                met
-ff 0.9 V 85 C  2.844 ns       2.894 ns          +1.8%                met
-ss 0.9 V 85 C  5.638 ns       5.657 ns          +0.3%                met
-ff 1.32 V 0 C  1.279 ns       1.313 ns          +2.6%                met
-============== ============== ================= ==================== =======
+============== ============== ================= ====================== =======
+ss 0.9 V 0 C   5.980 ns       5.997 ns          +0.3%                  met
+ff 0.9 V 85 C  2.844 ns       2.894 ns          +1.8%                  met
+ss 0.9 V 85 C  5.638 ns       5.657 ns          +0.3%                  met
+ff 1.32 V 0 C  1.279 ns       1.313 ns          +2.6%                  met
+============== ============== ================= ====================== =======
 
 At 0.9 V the slow process reads faster hot than cold (5.64 against 5.98 ns), since near threshold the lower
 threshold voltage at 85 C outweighs the lower mobility; the longest access of all is the ss corner's, which CI holds.

@@ -1,5 +1,5 @@
 Simulation accuracy of the long benches
-======================================
+=======================================
 
 Every transistor bench runs ngspice's transient with gear integration and the KLU solver. Until this study the core
 benches and the column slice took 0.1 ns as their print step, which ngspice also takes as the largest time step
@@ -257,27 +257,40 @@ Outside tolerance:
 Choices
 -------
 
-================= ============================ ============================================= ======================
-Bench             Setting that CI takes         Why                                           CPU at the worst
-                                                                                            corner, before and now
-================= ============================ ============================================= ======================
-image             0.1 ns, reltol 3e-4          every setting agrees at tt, where 1e-3 is the  1,253 s, 915 s
-                                               cheapest, but 1e-3 moves pred_margin at fs
-                                               by 1.03%; 3e-4 agrees at both
-power             0.1 ns, reltol 1e-3          every setting agrees; 1e-3 is the cheapest    1,440 s, 670 s
-power_n0          0.1 ns, reltol 1e-4          at 1e-3 its generator deck stops on a time    900 s, 900 s
-                  (unchanged)                  step too small; the 0.2 ns step agrees but
-                                               saves under 10%
-energy            0.1 ns, reltol 1e-3          every setting agrees; 1e-3 is the cheapest    309 s, 219 s
-access            0.2 ns, reltol 1e-4          1e-3 moves the access time by 1.8%; the       155 s, 132 s
-                                               0.2 ns step agrees and saves 15%
-column_mc         0.1 ns, reltol 3e-5          the setting before misses: a margin 5.3 mV    62 s, 99 s at ss;
-                  (tightened)                  from the reference at ss (the least miss       60 s, 88 s at ff
-                                               margin of CI's 200 samples) and 6.6 mV at ff;
-                                               3e-5 is the cheapest setting within 5 mV at
-                                               both corners (the 50 ps step alone agrees at
-                                               ss but not at ff)
-================= ============================ ============================================= ======================
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Setting that CI takes
+     - Why
+     - CPU at the worst corner, before and now
+   * - image
+     - 0.1 ns, reltol 3e-4
+     - every setting agrees at tt, where 1e-3 is the cheapest, but 1e-3 moves pred_margin at fs by 1.03%; 3e-4
+       agrees at both
+     - 1,253 s, 915 s
+   * - power
+     - 0.1 ns, reltol 1e-3
+     - every setting agrees; 1e-3 is the cheapest
+     - 1,440 s, 670 s
+   * - power_n0
+     - 0.1 ns, reltol 1e-4 (unchanged)
+     - at 1e-3 its generator deck stops on a time step too small; the 0.2 ns step agrees but saves under 10%
+     - 900 s, 900 s
+   * - energy
+     - 0.1 ns, reltol 1e-3
+     - every setting agrees; 1e-3 is the cheapest
+     - 309 s, 219 s
+   * - access
+     - 0.2 ns, reltol 1e-4
+     - 1e-3 moves the access time by 1.8%; the 0.2 ns step agrees and saves 15%
+     - 155 s, 132 s
+   * - column_mc
+     - 0.1 ns, reltol 3e-5 (tightened)
+     - the setting before misses: a margin 5.3 mV from the reference at ss (the least miss margin of CI's 200
+       samples) and 6.6 mV at ff; 3e-5 is the cheapest setting within 5 mV at both corners (the 50 ps step alone
+       agrees at ss but not at ff)
+     - 62 s, 99 s at ss; 60 s, 88 s at ff
 
 Each bench that takes its own reltol says so beside its ``.tran`` line: tb/image.sp and tb/column_mc.sp with an
 ``.option`` line, tb/energy.sp through its control block (``.csparam``, since an option takes no parameter), and

@@ -10,6 +10,6 @@ edges in a stack of vias 5 um wide, with a Metal3 pad at every row. The pin plac
 y = 38.22 um on the right edge, 0.1 um from the pad of the rail at y = 37.80 um, so its only way in was a jog that
 the router found late.
 
-Fix. The pins go on the top and bottom edges only (PLACE_PINS_ARGS = -exclude left:* -exclude right:*), where
+Fix. The pins go on the top and bottom edges only (``PLACE_PINS_ARGS = -exclude left:* -exclude right:*``), where
 they run on Metal2 and cross no via stack. The detailed router then ended with no violation after its 4th
 iteration (170, 35, 23, 0), in 58 s.
