@@ -173,11 +173,11 @@ plots:
 	  $(if $(PLOT_CROSSINGS),--crossings $(PLOT_CROSSINGS) --crossings-run "$(PLOT_CROSSINGS_RUN)")
 
 # Convergence of the long benches, run once by hand, not in CI: each bench at the worst corner of its rows, at the
-# settings that CI took before the study (before, 0.1 ns and reltol 1e-4, over a deck's own), a reference at half
-# the largest time step and reltol 1e-5 (reference), a doubled step (step), reltol 1e-3 (reltol), and half the
-# step, reltol 1e-5, 3e-5 or 3e-4 alone (halfstep, tightreltol, midreltol, modreltol). reltol reaches every bench
-# through signoff's options (-D reltol), and those that set their own (image, power, power_n0, column_mc, energy)
-# also through --at reltol, which wins over it. column_mc runs again the least-margin samples of the CI run of
+# settings that CI took before the study (before: 0.1 ns and reltol 1e-4), a reference at half the largest time
+# step and reltol 1e-5 (reference), a doubled step (step), reltol 1e-3 (reltol), and half the step, reltol 1e-5,
+# 3e-5 or 3e-4 alone (halfstep, tightreltol, midreltol, modreltol). Every setting gives both the step and reltol,
+# over a deck's own: reltol reaches every bench through signoff's options (-D reltol), and those whose deck or
+# runner can set its own (image, power, power_n0, column_mc, energy) also through --at reltol, which wins over it. column_mc runs again the least-margin samples of the CI run of
 # commit 3b81b1c, each with the sample after it, since signoff takes no single sample: the least miss and hit
 # margins at ss (samples 193 and 74) and at ff (27 and 161). A run BENCH-SETTING lies in ACC_OUT/BENCH-SETTING, its
 # CPU and wall time in ACC_OUT/BENCH-SETTING.time; tb/accuracy_table.py types out the tables of
@@ -200,18 +200,18 @@ $(ACC_OUT)/%.time:
 	  *) echo "accuracy: no bench $$bench"; exit 1;; \
 	esac; \
 	case $$setting in \
-	  before) step=; reltol=1e-4;; \
+	  before) step=0.1n; reltol=1e-4;; \
 	  reference) step=50p; reltol=1e-5;; \
-	  step) step=0.2n; reltol=;; \
-	  reltol) step=; reltol=1e-3;; \
-	  halfstep) step=50p; reltol=;; \
-	  tightreltol) step=; reltol=1e-5;; \
-	  midreltol) step=; reltol=3e-5;; \
-	  modreltol) step=; reltol=3e-4;; \
+	  step) step=0.2n; reltol=1e-4;; \
+	  reltol) step=0.1n; reltol=1e-3;; \
+	  halfstep) step=50p; reltol=1e-4;; \
+	  tightreltol) step=0.1n; reltol=1e-5;; \
+	  midreltol) step=0.1n; reltol=3e-5;; \
+	  modreltol) step=0.1n; reltol=3e-4;; \
 	  *) echo "accuracy: no setting $$setting"; exit 1;; \
 	esac; \
-	set="$${step:+--at tstep=$$step} $${reltol:+-D reltol=$$reltol}"; \
-	[ -n "$$own" ] && [ -n "$$reltol" ] && set="$$set --at reltol=$$reltol"; \
+	set="--at tstep=$$step -D reltol=$$reltol"; \
+	[ -n "$$own" ] && set="$$set --at reltol=$$reltol"; \
 	/usr/bin/time -f "cpu_s %U %S wall_s %e" -o $@.part signoff sim signoff/annpred.toml $$args $$set -j 1 \
 	  --out $(ACC_OUT)/$$run > $(ACC_OUT)/$$run.log 2>&1; rc=$$?; \
 	echo "rc $$rc" >> $@.part; cat $@.part >> $(ACC_OUT)/$$run.log; mv $@.part $@; \

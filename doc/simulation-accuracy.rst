@@ -73,7 +73,9 @@ cheaper than the one before the study only when it saves at least 10% of its CPU
 stopped gives no figure and agrees with nothing. The tables were typed out by ``python3 tb/accuracy_table.py
 build/accuracy``; each value is followed by its distance from the reference. "rc 1" beside a power run's CPU time
 is ``signoff sim``'s exit status, which is 1 because the power rows miss their limit; those runs printed every
-figure. The setting "before" is given as ``--at reltol=1e-4``, so it runs at 1e-4 over a deck's own reltol.
+figure. ``make accuracy`` gives every setting both its step and its reltol, so that a setting runs as it did here
+whatever a deck now sets by default; the study's runs were made while the decks still took 0.1 ns and
+signoff's 1e-4, so the settings that gave only one of the two ran at that default for the other.
 
 image at tt
 ~~~~~~~~~~~

@@ -44,7 +44,7 @@ xbuf_p7 P7 stim_p_low vbench 0 sg13g2_buf_2
 * figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
 .param tstep=0.1n
 * reltol 1e-3 over signoff's 1e-4: the energy bench's figures agree with the reference within their tolerance at
-* it, in two thirds of the CPU time (doc/simulation-accuracy.rst). The control block sets it, since an option
+* it, in 71% of the CPU time (doc/simulation-accuracy.rst). The control block sets it, since an option
 * takes no parameter, so that a run given --at reltol=X takes X.
 .param reltol=1e-3
 .csparam reltol_run={reltol}

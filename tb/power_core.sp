@@ -68,6 +68,8 @@ xdout_load DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DO
 * The print step, which ngspice also takes as the largest time step. doc/simulation-accuracy.rst gives this bench's
 * figures at it against a reference at half of it and reltol 1e-5 (make accuracy; --at tstep=50p there).
 .param tstep=0.1n
+* tb/run_power.py writes reltol 1e-3 before this line for the power bench (its RELTOL); power_n0 keeps
+* signoff's 1e-4, since its generator deck stops on a time step too small at 1e-3
 .tran {tstep} {(cycles+0.45)*tclk}
 
 * energy of the core's rails over the measured cycles
