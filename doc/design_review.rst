@@ -450,3 +450,22 @@ kit has none), metastability.
 
 The planted logic fault predictor_sum_start is remade for the fourth design's RTL; the CI run's faults check
 gives its figure.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test and latest result
+   * - D1
+     - Below 1.08 V, WE rising 1.0 ns before the edge loses the write; PRED after reset, the margins' trip and the
+       longest high phase were wrong or missing.
+     - serious
+     - Datasheet and README corrected.
+     - Runs outside CI, extracted array (doc/failures/control-write-enable-setup.rst).

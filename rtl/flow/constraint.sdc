@@ -19,8 +19,9 @@ set_input_delay -clock clk -min 1.40 [get_ports {dout[*]}]
 # the output latch's inverter, 0.8u over 1.6u, about an sg13g2_inv_1
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {dout[*]}]
 
-# RE and WE reach the predictor straight from the macro's pins, whose setup and hold at the rising edge are 1.0 and
-# 0.5 ns (annpred, Ports): at the latest 1.0 ns before the edge, at the earliest 0.5 ns after it.
+# RE and WE reach the predictor straight from the macro's pins, whose hold at the rising edge is 0.5 ns and setup
+# 1.0 ns (annpred, Ports; below 1.08 V a write's WE comes earlier, from the hold time after the previous edge): at the
+# latest 1.0 ns before the edge, at the earliest 0.5 ns after it.
 set_input_delay -clock clk -max [expr {$period - 1.0}] [get_ports {re we}]
 set_input_delay -clock clk -min 0.5 [get_ports {re we}]
 

@@ -82,8 +82,8 @@ The project's own rows, beside the specification's:
 | kit_rules: LU.b and the wide-line spacing on the drawn GDS, by layout/kit_rules.py | 0 violations | 0 | the GDS | layout | met |
 | model_access: the model's access time from its three delay decks, 0.9 V (R19) | at most 8 ns | 6.00 ns (2.89 to 6.00 ns over the five corners) | ss | model from decks on the extracted loads | met |
 | logic_registers: the reset test's registers unknown after reset, or missing from its list | 0 | 0 | Icarus | RTL | met |
-| miss_margin: mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 195.5 mV at ss, 639.2 mV at ff | ss, ff | slice on extracted loads | met |
-| hit_margin: correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 564.0 mV at ss, 587.2 mV at ff | ss, ff | slice on extracted loads | met |
+| miss_margin: mispredicted read bitline below the trip when the output latch opens, least of 200 samples; the trip is the bitline level at which that sample's skewed inverter crosses mid-supply on its own miss read, which lies below the inverter's DC switching point | at least 100 mV | 195.5 mV at ss, 639.2 mV at ff | ss, ff | slice on extracted loads | met |
+| hit_margin: correctly predicted read bitline above the trip (as in miss_margin, below the DC switching point), 15 unselected rows leaking, least of 200 samples | at least 100 mV | 564.0 mV at ss, 587.2 mV at ff | ss, ff | slice on extracted loads | met |
 | core_leakage: whole core, idle, worse data state | at most 5 uA (stretch) | 1.37 uA | ff | extracted | met |
 | write_release_errors (second review, case 1) | 0 | 0 | every corner | slice on extracted loads | met |
 | write_release_latch_close: clock pin to input latches closed | at most 0.3 ns | 0.26 ns (0.07 to 0.26 ns) | ss | slice on extracted loads | met |
@@ -168,8 +168,13 @@ every point in both sets (doc/crossings.rst).
 | DOUT | out | 16 | read data, held until the next read |
 | PRED | out | 8 | predictor in use |
 
-A, RE, WE and DIN are caught by input latches that close on the rising edge: setup 1.0 ns, hold 0.5 ns. The macro
-is specified at 100 MHz from 1.08 V up and at 50 MHz below.
+A, RE, WE and DIN are caught by input latches that close on the rising edge: hold 0.5 ns, and setup 1.0 ns for A, RE
+and DIN at every corner and for WE from 1.08 V. Below 1.08 V, WE of a write must be valid from the hold time after
+the previous rising edge, as characterised, because the data latches open only once WE is high in the low phase; a
+write whose WE rises 1.0 ns before the edge fails at ss and sf (extracted array, a run outside CI). The macro is
+specified at 100 MHz from 1.08 V up and at 50 MHz below, with a high phase of at most 5 ns and 10 ns respectively,
+as characterised; a longer high phase is not characterised, and one of microseconds turns a correctly predicted read
+wrong at ff, 1.32 V, 85 C (the datasheet, Operating conditions).
 
 ## How it works
 

@@ -41,7 +41,7 @@ and has no layout yet.
 |---|---|---|---|
 | VDD, VSS | supply | 1 | core supply and ground |
 | CLK | in | 1 | clock; the high phase is the access |
-| RST_N | in | 1 | predictor generator reset, active low; PRED is 0 after reset |
+| RST_N | in | 1 | predictor generator reset, active low; PRED is 128 after reset, until the first window closes |
 | A | in | 4 | row address |
 | RE | in | 1 | read enable |
 | WE | in | 1 | write enable, wins over RE |
@@ -59,11 +59,19 @@ and has no layout yet.
 | Clock frequency, VDD from 1.08 V | | | 100 | MHz |
 | Clock frequency, VDD below 1.08 V | | | 50 | MHz |
 | Clock duty cycle | | 50 | | % |
+| Clock high phase, VDD from 1.08 V | | 5 | 5 | ns |
+| Clock high phase, VDD below 1.08 V | | 10 | 10 | ns |
 | Load on each DOUT and PRED pin (as characterised) | | one sg13g2_inv_1 and 5 fF | | |
 
 The corners of characterisation are tt (1.2 V, 27 C), ss and sf (0.9 V, 0 C) and ff and fs (1.32 V, 85 C), with the
 kit's corner models; rows set at 0.9 V hold that supply at every corner. The crossings of the ranges (ss and ff at
 0.9 V and 85 C, ss at 0.9 V and 0 C, ff at 1.32 V and 0 C) were run once outside CI (doc/crossings.rst).
+
+The longest high phase is the one characterised, half the period at the highest clock frequency: 5 ns at 100 MHz
+and 10 ns at 50 MHz. A longer high phase is not characterised, and one of microseconds turns a correctly predicted
+read wrong at ff, 1.32 V, 85 C (extracted array, a run outside CI): after the strobe nothing restores the read
+bitlines, the output latches stay open until CLK falls, and the leakage of the 15 unselected rows discharges the
+bitline through the trip.
 
 ## Timing
 
@@ -88,11 +96,16 @@ PRED    ===== window k ===============================X=== window k+1 ===
 
 | Parameter | Symbol | Min | Max | Unit | Condition |
 |---|---|---|---|---|---|
-| Input setup to CLK rising (A, RE, WE, DIN) | t_su | 1.0 | | ns | every corner |
+| Input setup to CLK rising: A, RE and DIN; WE from 1.08 V | t_su | 1.0 | | ns | every corner |
+| WE of a write valid after the previous CLK rising, VDD below 1.08 V | t_we | | 0.5 | ns | 0.9 V, every corner |
 | Input hold after CLK rising | t_h | 0.5 | | ns | every corner; the latches close within 0.26 ns |
 | CLK rising to valid DOUT, mispredicted read | t_access | | 5.98 | ns | 0.9 V, ss; the specification's limit is 8 ns |
 | CLK rising to the first DOUT change | t_dout_min | 1.38 | | ns | 1.32 V, ff; the image bench's earliest DOUT (1.40 ns at reltol 1e-4, which the flow's hold constraint takes) |
 | CLK falling to PRED settled | | | 3.0 | ns | 100 MHz; the flow's output constraint (2.0 ns before the next rising edge), met at its slow and fast libraries |
+
+Below 1.08 V, WE of a write must be valid from t_h after the previous rising edge, as characterised, because the
+data latches open only once WE is high in the low phase; a write whose WE rises 1.0 ns before the edge fails at ss
+and sf (extracted array, a run outside CI): the row takes, in whole or in part, what the data latches held before.
 
 Every DOUT bit settles when the replica column's strobe opens the output latches, so a correctly predicted bit
 settles no later than a mispredicted one, and a read never moves a DOUT bit more than once. The predictor generator
@@ -124,8 +137,8 @@ The margins behind the mismatch row, and the other figures that the sign-off hol
 
 | Figure | Limit | Value | Where | From |
 |---|---|---|---|---|
-| Miss margin: a mispredicted read bitline below the sense trip when the output latch opens, least of 200 samples | at least 100 mV | 195.5 mV (ss), 639.2 mV (ff) | ss, ff | slice on extracted loads |
-| Hit margin: a correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples | at least 100 mV | 564.0 mV (ss), 587.2 mV (ff) | ss, ff | slice on extracted loads |
+| Miss margin: a mispredicted read bitline below the trip when the output latch opens, least of 200 samples; the trip is the bitline level at which that sample's skewed inverter crosses mid-supply on its own miss read, which lies below the inverter's DC switching point | at least 100 mV | 195.5 mV (ss), 639.2 mV (ff) | ss, ff | slice on extracted loads |
+| Hit margin: a correctly predicted read bitline above the trip, 15 unselected rows leaking, least of 200 samples; the trip as in the miss margin | at least 100 mV | 564.0 mV (ss), 587.2 mV (ff) | ss, ff | slice on extracted loads |
 | Input latches closed after the clock pin rises | at most 0.3 ns | 0.07 to 0.26 ns | five corners | slice on extracted loads |
 | Written wordline low to the input latches reopening | at least 0.2 ns | 0.62 to 2.31 ns | five corners | slice on extracted loads |
 | Read wordline low to a pred line moving | at least 0 ns | 5.27 to 8.07 ns | five corners | extracted |
@@ -133,6 +146,12 @@ The margins behind the mismatch row, and the other figures that the sign-off hol
 | Model's access time, 0.9 V | at most 8 ns | 2.89 to 6.00 ns | five corners | model from block decks |
 | Predictor generator's own power, N = 4 and N = 0 | at most 85 uW (budget, stretch) | 229.3 and 151.4 uW | tt | routed netlist with its wire |
 | Predictor generator through the stock flow: worst setup and hold slack, 5% derate | at least 0 ns | 0.593 ns setup (slow), 0.176 ns hold (fast) | the flow's corners | routed layout |
+
+The trip of the two margins lies below the skewed inverter's DC switching point (the bitline level at which its
+output sits at mid-supply: about 0.50 V at ss, 0.9 V, and 0.81 V at ff, 1.32 V, nominal devices) by the inverter's
+delay on a falling bitline. A correctly predicted bitline only droops slowly, so the level that it must stay above
+is the DC one; against that level the hit margins are some 100 to 190 mV smaller and the miss margins larger, with
+no read failure (runs outside CI).
 
 ## Power
 
