@@ -148,8 +148,8 @@ The margins behind the mismatch row, and the other figures that the sign-off hol
 | Predictor generator through the stock flow: worst setup and hold slack, 5% derate | at least 0 ns | 0.593 ns setup (slow), 0.176 ns hold (fast) | the flow's corners | routed layout |
 
 The trip of the two margins lies below the skewed inverter's DC switching point (the bitline level at which its
-output sits at mid-supply: about 0.50 V at ss, 0.9 V, and 0.81 V at ff, 1.32 V, nominal devices) by the inverter's
-delay on a falling bitline. A correctly predicted bitline only droops slowly, so the level that it must stay above
+output sits at mid-supply: about 0.50 V at ss, 0.9 V, and 0.81 V at ff, 1.32 V) by the inverter's delay on a
+falling bitline. A correctly predicted bitline only droops slowly, so the level that it must stay above
 is the DC one; against that level the hit margins are some 100 to 190 mV smaller and the miss margins larger, with
 no read failure (runs outside CI).
 
